@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 40 60 40 {}
+L 4 -60 -40 -60 40 {}
+L 4 60 -40 60 40 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=D dir=in}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=WDE dir=in}
+L 4 -80 20 -60 20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=DL dir=out}
+L 4 60 -20 80 -20 {}
+B 5 77.5 17.5 82.5 22.5 {name=DLB dir=out}
+L 4 60 20 80 20 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+L 4 0 40 0 60 {}
+T {@symname} -35 -10 0 0 0.25 0.25 {}
+T {@name} -55 -60 0 0 0.2 0.2 {}
+T {D} -55 -26 0 0 0.15 0.15 {}
+T {WDE} -55 14 0 0 0.15 0.15 {}
+T {DL} 35 -26 0 0 0.15 0.15 {}
+T {DLB} 30 14 0 0 0.15 0.15 {}

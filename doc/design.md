@@ -1,0 +1,100 @@
+# noaburst circuit design
+
+noaburst is a 16 x 16 6T SRAM with 4:1 column interleaving and 4-bit words. Bit b of word w sits in column 4b + w, so each of the four I/O slices serves four adjacent columns through a 4:1 mux. The row address is ADDR[5:2] and the column address ADDR[1:0].
+
+## Ports
+
+| Port | Dir | Function |
+| --- | --- | --- |
+| CLK | in | Rising edge starts every operation. |
+| RST_N | in | Asynchronous reset of the controller. |
+| EN | in | Access enable. |
+| WE | in | 1 for a write. |
+| LAST | in | With WE, 1 commits the row in this cycle and 0 parks the word on its bitlines. |
+| BURST_EN | in | 1 enables held reads and parked writes. 0 makes every access a random one. |
+| ADDR[5:0] | in | Row ADDR[5:2], column ADDR[1:0]. |
+| DIN[3:0] | in | Write data. |
+| DOUT[3:0] | out | Read data, held until the next read. |
+| READY | out | 0 when the controller spends the coming cycle landing parked words. The host then presents the same access again at the next edge. |
+| TRIM[2:0] | in | Sense-enable delay code, 0 fastest. Static. |
+| VPWR, VGND | supply | 1.62 to 1.98 V. |
+
+Every input but RST_N and TRIM must be stable for a setup time before CLK rises, because the macro decodes the next access while CLK is low. READY is valid before the edge that it refers to.
+
+## Floor plan and wire loads
+
+The bitcell pitch is 2.5 um along the word line and 1.7 um along the bitline, so a slice is 10 um wide. Wire loads are estimated at 0.15 fF/um and added as capacitors in the netlist that owns the wire.
+
+| Wire | Length | Load | Added in |
+| --- | --- | --- | --- |
+| bitline, array part | 16 x 1.7 um = 27.2 um | 4.1 fF each line | spice/array.sp |
+| bitline, periphery part | 15 um | 2.3 fF each line | spice/slice.sp |
+| word line | 16 x 2.5 um = 40 um | 6.0 fF | spice/array.sp |
+| data line DL, DLB | 15 um | 2.3 fF each line | spice/slice.sp |
+| PCB, SEL, KEEPB, HOLD, SAE, WDE, DLEQB across 4 slices | 40 um | 6.0 fF each | spice/noaburst.sp |
+| WLEN along the decoder | 16 x 1.7 um = 27.2 um | 4.1 fF | spice/noaburst.sp |
+
+## Leaf cells
+
+Leaf cells are xschem schematics in cells/, each with its symbol. Port order is the symbol's pin order.
+
+| Cell | Ports |
+| --- | --- |
+| bitcell | BL BLB WL VDD VSS |
+| precharge | BL BLB PCB VDD |
+| keeper | BL BLB KEEPB HOLD VDD VSS |
+| colmux | BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 DLEQB DL DLB VDD VSS |
+| wdriver | D WDE DL DLB VDD VSS |
+| senseamp | DL DLB SAE Q VDD VSS |
+| predecoder | A0 A1 Y0 Y1 Y2 Y3 VDD VSS |
+| wldriver | PA PB WLEN WL VDD VSS |
+| delaychain | START TRIM0 TRIM1 TRIM2 SAE WLOFF VDD VSS |
+
+The bitcell's storage nodes are Q (BL side) and QB. A cell holds 1 when Q is high. The write driver drives DL to D and DLB to its complement, and the sense amplifier's Q is 1 when DL is above DLB, so DOUT equals the stored bit.
+
+Every PMOS that touches a bitline (precharge, equaliser, keeper, mux) has L = 0.25 um. The device leakage bench (bench/block/device_leakage.sp, run with `signoff sim bench/block/devices.toml device_leakage --corner ff,fs`) gives these off-state currents for a 1 um wide device at 1.98 V and 125 C, in nA:
+
+| Device, voltage across it | corner | L 0.15 | L 0.18 | L 0.25 | L 0.35 |
+| --- | --- | --- | --- | --- | --- |
+| pfet_01v8, 1.98 V | ff | 206 | 12.4 | 0.049 | 0.016 |
+| pfet_01v8, 1.98 V | fs | 116 | 8.4 | 0.089 | 0.019 |
+| pfet_01v8, 0.3 V (held low line) | ff | 8.9 | 1.4 | 0.025 | 0.013 |
+| pfet_01v8, 0.3 V (held low line) | fs | 10.9 | 2.0 | 0.044 | 0.015 |
+| nfet_01v8, 1.98 V | ff | 0.22 | 0.028 | 0.032 | |
+| nfet_01v8, 1.98 V | fs | 0.028 | 0.017 | 0.018 | |
+
+At L = 0.25 um every PMOS on a low line together leaks well under 1 nA, far inside the 40 nA that the held-bitline budget allows, and above 0.25 um the junction sets the floor. The bitcell's pull-up takes a long channel for the same reason, because 256 cells share the 5 uA standby budget.
+
+## Cycle
+
+The controller decides the next access while CLK is low, from the inputs and its registered state. Latches of sky130_fd_sc_hd (dlxtn, transparent while CLK is low) hold the decisions through the high phase. Every analog action is a pulse that the timing block starts from the rising edge of CLK and gates with the latched levels, and every pulse ends before CLK falls.
+
+| Pulse | Active | When |
+| --- | --- | --- |
+| PCB | low | precharge, from the edge for the precharge time, when PRE |
+| DLEQB | low | data-line equalise, the same window, for every read |
+| START | high | from the end of the precharge window to the fall of CLK, when WL or WR |
+| WLEN | high | START until WLOFF, when WL |
+| WDE | high | START until WLOFF, when WR |
+| SEL[w] | high | random read: START until SAE; held read: end of the equalise window until SAE; write: with WDE. Only for the addressed column w. |
+| SAE | high | random read: the delay chain's trimmed tap; held read: a short fixed delay after the equalise window. Ends at the fall of CLK. |
+| KEEPB[w] | high (keeper off) | during PCB, and during WDE on the driven column |
+| HOLD[w] | high | latched level: word w is parked |
+
+## Operations
+
+Each column of the open row is precharged, held (a read copy) or parked (a written word at full rail, not yet in the cells). The controller keeps the open row, the held and parked columns, a read age (cycles since the last word-line pulse, saturating at 4) and a park age (cycles since the first parked word, saturating at 3). A column's read copy is valid while the read age is 3 or less.
+
+| Access | Precharge | Word line | Column path |
+| --- | --- | --- | --- |
+| Read, same row, column parked, or held with read age 3 or less (park age under 3, or column not parked) | no | none | held read |
+| Read, same row, words parked, otherwise | no | one pulse on the open row: lands the parked words and reads the addressed, unparked column | sense during the pulse |
+| Read, nothing parked, otherwise | yes | one pulse | sense during the pulse |
+| Write, LAST low, nothing parked, BURST_EN high | yes | none | drive, then the column is parked and the row is open |
+| Write, LAST low, same row, words parked, park age under 3 | no | none | drive, then the column is parked |
+| Write, same row, words parked, LAST high or park age 3 | no | one pulse on the open row | drive during the pulse |
+| Write, nothing parked, LAST high or BURST_EN low | yes | one pulse | drive during the pulse |
+| Idle, words parked | no | one pulse on the open row (landing) | none |
+| Any access to another row, or with BURST_EN low, while words are parked; a read of a parked word at park age 3 | no | one pulse on the open row (landing); READY low | none; the access follows at the next edge |
+
+Every word-line pulse makes all columns of its row held, clears the parked state, and sets the read age to 1 for the next access. The first parked word precharges the row and sets the park age to 1 for the next access, so a four-word burst written in consecutive cycles lands at its fourth word. A cycle with BURST_EN low ends with no open row, no held and no parked columns. A rewrite of a parked word drops that column's HOLD for its drive.
