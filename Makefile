@@ -28,7 +28,7 @@ rtl: $(BUILD)/noaburst_ctrl.vvp
 
 $(BUILD)/noaburst_ctrl.vvp: rtl/noaburst_ctrl_cosim.sv rtl/noaburst_ctrl.sv
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Wall -s noaburst_ctrl_cosim -o $@ $^
 
 # bench stimulus, committed beside its generator
 cases:

@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l2s lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l2g lab=START}
 C {lab_pin.sym} 20 -170 0 1 {name=l2d lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11,N12,N13,N14}
 C {lab_pin.sym} 20 -200 0 1 {name=l2b lab=VDD}
-T {NAND pull-up from START, 0.42/0.15: resets every stage at once, WLOFF falls within 0.3 ns at tt} 60 -220 0 0 0.2 0.2 {}
+T {NAND pull-up from START, 0.42/0.15: resets every stage at once within 0.3 ns at tt} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNA[1:14]
 W=0.5
 L=0.15
@@ -280,7 +280,7 @@ C {lab_pin.sym} 1220 70 0 1 {name=l14d lab=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l14g lab=TRIMB2,TRIM2}
 C {lab_pin.sym} 1220 130 0 1 {name=l14s lab=A0,A1}
 C {lab_pin.sym} 1220 100 0 1 {name=l14b lab=VSS}
-T {select by TRIM2, 0.84/0.15: four in series, each twice the access width} 1260 80 0 0 0.2 0.2 {}
+T {select by TRIM2, 1.26/0.15: four in series, each 2.5 times the access width, so the select adds one stage delay} 1260 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MQ[0:3]
 W=1.26
 L=0.15
@@ -357,7 +357,7 @@ C {lab_pin.sym} 2420 -330 0 1 {name=l18s lab=VDD}
 C {lab_pin.sym} 2380 -300 0 0 {name=l18g lab=X}
 C {lab_pin.sym} 2420 -270 0 1 {name=l18d lab=SAE}
 C {lab_pin.sym} 2420 -300 0 1 {name=l18b lab=VDD}
-T {SAE driver, 1.5/0.15: two standard-cell inputs and the keeper gate within 40 ps of X} 2460 -320 0 0 0.2 0.2 {}
+T {SAE driver, 1.26/0.15: two standard-cell inputs and the keeper gate, sized down to load X little} 2460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=MNS
 W=0.5
 L=0.15
@@ -376,7 +376,7 @@ C {lab_pin.sym} 2420 -230 0 1 {name=l19d lab=SAE}
 C {lab_pin.sym} 2380 -200 0 0 {name=l19g lab=X}
 C {lab_pin.sym} 2420 -170 0 1 {name=l19s lab=VSS}
 C {lab_pin.sym} 2420 -200 0 1 {name=l19b lab=VSS}
-T {SAE driver, 0.64/0.15: reset edge only} 2460 -220 0 0 0.2 0.2 {}
+T {SAE driver, 0.5/0.15: reset edge only} 2460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=MPW1
 W=0.84
 L=0.15
@@ -395,7 +395,7 @@ C {lab_pin.sym} 2420 -130 0 1 {name=l20s lab=VDD}
 C {lab_pin.sym} 2380 -100 0 0 {name=l20g lab=O14}
 C {lab_pin.sym} 2420 -70 0 1 {name=l20d lab=WLOFFB}
 C {lab_pin.sym} 2420 -100 0 1 {name=l20b lab=VDD}
-T {WLOFF NAND with START, 0.84/0.15: light load on the last tap} 2460 -120 0 0 0.2 0.2 {}
+T {WLOFF NAND with O14, 0.84/0.15: light load on the last tap} 2460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MNW1
 W=0.84
 L=0.15

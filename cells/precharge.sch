@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l1t lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l1g lab=PCB}
 C {lab_pin.sym} 20 -70 0 1 {name=l1b lab=BL}
 C {lab_pin.sym} 20 -100 0 1 {name=l1k lab=VDD}
-T {pull-up, 1.5/0.25: BL from 0 V to VDD in 0.5 ns at ss, -40 C} 60 -120 0 0 0.2 0.2 {}
+T {pull-up, 1.5/0.25: BL from 0 V to within 10 mV of VDD in 0.74 ns at ss, -40 C, against 0.8 ns allowed} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2
 W=1.5
 L=0.25

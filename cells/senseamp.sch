@@ -13,8 +13,8 @@ C {iopin.sym} -400 -440 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -410 0 0 {name=p6 lab=VSS}
 T {input pair and tail} -20 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MINL
-W=2.0
-L=0.5
+W=2.4
+L=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,10 +30,10 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1d lab=DIL}
 C {lab_pin.sym} -20 -300 0 0 {name=l1g lab=DL}
 C {lab_pin.sym} 20 -270 0 1 {name=l1s lab=TAIL}
 C {lab_pin.sym} 20 -300 0 1 {name=l1b lab=VSS}
-T {input, 2.0/0.5: sigma(Vth) 3.4 mV, passed 1:1 to the offset; DL sees only this gate, so the latch is isolated from it} 60 -320 0 0 0.2 0.2 {}
+T {input, 2.4/0.42: 1 um2 for sigma(Vth) 3.4 mV, passed 1:1 to the offset; shorter than 0.5 for 0.4 ns at ss. DL sees only this gate, so the latch is isolated from it} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MINR
-W=2.0
-L=0.5
+W=2.4
+L=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 -170 0 1 {name=l2s lab=TAIL}
 C {lab_pin.sym} 20 -200 0 1 {name=l2b lab=VSS}
 T {input, as MINL} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MTAIL
-W=2.0
+W=2.5
 L=0.15
 nf=1
 mult=1
@@ -68,10 +68,10 @@ C {lab_pin.sym} 20 -130 0 1 {name=l3d lab=TAIL}
 C {lab_pin.sym} -20 -100 0 0 {name=l3g lab=SAE}
 C {lab_pin.sym} 20 -70 0 1 {name=l3s lab=VSS}
 C {lab_pin.sym} 20 -100 0 1 {name=l3b lab=VSS}
-T {tail, 2.0/0.15: as wide as one input, so the pair sets the current} 60 -120 0 0 0.2 0.2 {}
+T {tail, 2.5/0.15: near one input's width, so the pair sets the current; wider gains little and deepens the kickback} 60 -120 0 0 0.2 0.2 {}
 T {cross-coupled latch} -20 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNL
-W=3.0
+W=4.0
 L=0.15
 nf=1
 mult=1
@@ -88,9 +88,9 @@ C {lab_pin.sym} 20 70 0 1 {name=l4d lab=OUTL}
 C {lab_pin.sym} -20 100 0 0 {name=l4g lab=OUTR}
 C {lab_pin.sym} 20 130 0 1 {name=l4s lab=DIL}
 C {lab_pin.sym} 20 100 0 1 {name=l4b lab=VSS}
-T {latch NMOS, 3.0/0.15: 0.6 to 0.7 of its Vth mismatch reaches the input, so wide; L 0.3 misses 0.4 ns at ss} 60 80 0 0 0.2 0.2 {}
+T {latch NMOS, 4.0/0.15: 0.6 to 0.7 of its Vth mismatch reaches the input, so wide; L 0.3 misses 0.4 ns at ss} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNR
-W=3.0
+W=4.0
 L=0.15
 nf=1
 mult=1
@@ -148,7 +148,7 @@ C {lab_pin.sym} 20 400 0 1 {name=l7b lab=VDD}
 T {latch PMOS, as MPL} 60 380 0 0 0.2 0.2 {}
 T {reset while SAE is low} 1180 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MRSTL
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -165,9 +165,9 @@ C {lab_pin.sym} 1220 -330 0 1 {name=l8s lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l8g lab=SAE}
 C {lab_pin.sym} 1220 -270 0 1 {name=l8d lab=OUTL}
 C {lab_pin.sym} 1220 -300 0 1 {name=l8b lab=VDD}
-T {reset, 0.5/0.15: restores OUTL within the 5 ns low phase; small to load OUTL little} 1260 -320 0 0 0.2 0.2 {}
+T {reset, 0.42/0.15: minimum, it has the whole 5 ns low phase to restore OUTL} 1260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MRSTR
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -186,7 +186,7 @@ C {lab_pin.sym} 1220 -170 0 1 {name=l9d lab=OUTR}
 C {lab_pin.sym} 1220 -200 0 1 {name=l9b lab=VDD}
 T {reset, as MRSTL} 1260 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MRSTDL
-W=1.0
+W=0.6
 L=0.3
 nf=1
 mult=1
@@ -203,9 +203,9 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l10s lab=VDD}
 C {lab_pin.sym} 1180 -100 0 0 {name=l10g lab=SAE}
 C {lab_pin.sym} 1220 -70 0 1 {name=l10d lab=DIL}
 C {lab_pin.sym} 1220 -100 0 1 {name=l10b lab=VDD}
-T {reset of the pair's drain, 1.0/0.3: no memory of the last decision on DIL; long for matching at little speed cost} 1260 -120 0 0 0.2 0.2 {}
+T {reset of the pair's drain, 0.6/0.3: no memory of the last decision on DIL; long for matching, narrow to load DIL little} 1260 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MRSTDR
-W=1.0
+W=0.6
 L=0.3
 nf=1
 mult=1

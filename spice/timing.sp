@@ -34,7 +34,8 @@ xldin2 DIN2 cklatch VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlxtn_1
 xldin3 DIN3 cklatch VSS VSS VDD VDD D3 sky130_fd_sc_hd__dlxtn_1
 
 * decoded levels
-xrdany rd hrd VSS VSS VDD VDD rdany sky130_fd_sc_hd__or2_1
+* Writes equalise the data lines too, so a driven column never meets the last write's data.
+xaccess rd hrd wr VSS VSS VDD VDD access sky130_fd_sc_hd__or3_1
 xwlwr wl wr VSS VSS VDD VDD wlwr sky130_fd_sc_hd__or2_1
 xdec0 col0 col1 VSS VSS VDD VDD dec0 sky130_fd_sc_hd__nor2_1
 xdec1 col1 col0 VSS VSS VDD VDD dec1 sky130_fd_sc_hd__and2b_1
@@ -45,7 +46,7 @@ xdec3 col0 col1 VSS VSS VDD VDD dec3 sky130_fd_sc_hd__and2_1
 xwin1 ck VSS VSS VDD VDD ckd sky130_fd_sc_hd__clkdlybuf4s50_1
 xpch ckd ck pre VSS VSS VDD VDD pch sky130_fd_sc_hd__and3b_4
 xpcb pch VSS VSS VDD VDD PCB sky130_fd_sc_hd__inv_8
-xeq ckd ck rdany VSS VSS VDD VDD eq sky130_fd_sc_hd__and3b_1
+xeq ckd ck access VSS VSS VDD VDD eq sky130_fd_sc_hd__and3b_1
 xdleqb eq VSS VSS VDD VDD DLEQB sky130_fd_sc_hd__inv_4
 
 * held-read sense delay
@@ -69,9 +70,14 @@ xsel2 dec2 selany VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__and2_4
 xsel3 dec3 selany VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__and2_4
 
 * sense enable
+* Two buffers hold SAE back until SEL has dropped, so the latch's kickback stays off the bitline.
 * The last gate takes CLK again, so SAE ends one gate after CLK falls however slowly the tap falls.
-xsaeheld ck ckh hrd VSS VSS VDD VDD saeheld sky130_fd_sc_hd__and3_1
-xsae saetap rd saeheld VSS VSS VDD VDD sae_int sky130_fd_sc_hd__a21o_1
+xsaelate1 saetap VSS VSS VDD VDD saetap1 sky130_fd_sc_hd__buf_1
+xsaelate2 saetap1 VSS VSS VDD VDD saetap2 sky130_fd_sc_hd__buf_1
+xheldlate1 ckh VSS VSS VDD VDD ckh1 sky130_fd_sc_hd__buf_1
+xheldlate2 ckh1 VSS VSS VDD VDD ckh2 sky130_fd_sc_hd__buf_1
+xsaeheld ck ckh2 hrd VSS VSS VDD VDD saeheld sky130_fd_sc_hd__and3_1
+xsae saetap2 rd saeheld VSS VSS VDD VDD sae_int sky130_fd_sc_hd__a21o_1
 xsaeb sae_int ck VSS VSS VDD VDD SAE sky130_fd_sc_hd__and2_4
 
 * keepers off during precharge and on the driven column

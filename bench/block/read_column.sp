@@ -2,9 +2,7 @@ noaburst read path: random and held reads through two real columns
 
 vdd vdd 0 {vdd}
 
-* Four reads, one a cycle from CLK rising at 1, 11, 21 and 31 ns:
-* random read of row 5 column 0 (1), random read of row 5 column 1 (0),
-* then held reads of column 0 (1) and column 1 (0) from the bitlines of row 5.
+* reads from CLK at 1, 11, 21 and 31 ns: random 1, random 0, held 1, held 0
 
 * precharge and equalise window, 0.1 to 0.6 ns after CLK
 vpcb pcb_src 0 pwl(0 {vdd} 1.1n {vdd} 1.2n 0 1.6n 0 1.7n {vdd}
@@ -180,6 +178,12 @@ meas tran dlb3_at find v(dlb) when v(sae)=$&half rise=3
 meas tran dl4_at find v(dl) when v(sae)=$&half rise=4
 meas tran dlb4_at find v(dlb) when v(sae)=$&half rise=4
 
+* the unselected column of the row when the word line closes in the first read
+meas tran t_wloff1 when v(wl5)=$&half fall=1
+meas tran other_bl find v(bl1) at=$&t_wloff1
+meas tran other_blb find v(blb1) at=$&t_wloff1
+meas tran wl_on1 when v(wl5)=$&half rise=1
+
 * SAE to Q; Q toggles on every read
 meas tran tq1 trig v(sae) val=$&half rise=1 targ v(q) val=$&half rise=1
 meas tran tq2 trig v(sae) val=$&half rise=2 targ v(q) val=$&half fall=1
@@ -224,12 +228,15 @@ let held0_share_mv = 1000*(held4_at - held4_before)
 let held0_kick_mv = 1000*(held4_after - held4_at)
 let held1_high_dip_mv = 1000*(high3_at - high3_min)
 let held0_high_dip_mv = 1000*(high4_at - high4_min)
+let wl_pulse_ns = 1e9*(t_wloff1 - wl_on1)
+let other_column_at_wloff_mv = 1000*(other_blb - other_bl)
 let read_errors = (q1 lt half) + (q2 gt half) + (q3 lt half) + (q4 gt half)
 print random1_dv_bl_mv random1_dv_dl_mv random1_sae_to_q_ns
 print random2_dv_bl_mv random2_dv_dl_mv random2_sae_to_q_ns
 print held1_dv_bl_mv held1_dv_dl_mv held1_sae_to_q_ns held1_share_mv held1_kick_mv
 print held0_dv_bl_mv held0_dv_dl_mv held0_sae_to_q_ns held0_share_mv held0_kick_mv
 print held1_high_dip_mv held0_high_dip_mv
+print wl_pulse_ns other_column_at_wloff_mv
 print read_errors
 .endc
 .end

@@ -28,8 +28,8 @@ cblb3 blb3 0 18.8f
 
 * two cycles of 5 ns: equalise, select column 0, then SAE as SEL0 drops
 vdleqb dleqb_src 0 pwl(0 0 0.2n 0 0.3n {vdd} 5.2n {vdd} 5.3n 0 5.4n 0 5.5n {vdd})
-vsel0 sel0_src 0 pwl(0 0 0.3n 0 0.4n {vdd} 1.1n {vdd} 1.2n 0 5.5n 0 5.6n {vdd} 6.3n {vdd} 6.4n 0)
-vsae sae_src 0 pwl(0 0 1.1n 0 1.2n {vdd} 4n {vdd} 4.1n 0 6.3n 0 6.4n {vdd})
+vsel0 sel0_src 0 pwl(0 0 0.3n 0 0.4n {vdd} 2n {vdd} 2.1n 0 5.5n 0 5.6n {vdd} 7.1n {vdd} 7.2n 0)
+vsae sae_src 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 7.1n 0 7.2n {vdd})
 xbdleqb dleqb_src 0 0 vdd vdd dleqb sky130_fd_sc_hd__buf_2
 xbsel0 sel0_src 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_2
 xbsae sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
@@ -52,7 +52,7 @@ cdout dout 0 10f
 
 .control
 save vdd sae q dl dlb
-tran 2p 8n
+tran 2p 9n
 
 let half = v(vdd)[0]/2
 meas tran dl_rise find v(dl) when v(sae)=$&half rise=1

@@ -14,6 +14,7 @@ INPUT_PINS = ["rst_n", "en", "we", "last", "burst_en"] + [f"addr{bit}" for bit i
 
 # row data and its complement, so every column is read holding 0 and 1
 DATA = [0x6, 0x9, 0x3, 0xC]
+COMPLEMENT_ROW = 10
 
 
 def read(row, word, burst=True, stall=False):
@@ -48,15 +49,12 @@ def pattern_steps():
     # held reads of the landed row, then a random read and a held read straight after it
     steps += [read(5, 0), read(5, 1), read(5, 2), read(5, 3), read(5, 2)]
 
-    # random writes of the complement into another row
-    steps += [write(10, word, DATA[word] ^ 0xF) for word in range(WORDS)]
-
-    # random read, then a burst read of the complement row
-    steps += [read(5, 3)] + [read(10, word) for word in range(WORDS)]
+    # burst read of a row that holds the complement from power-up
+    steps += [read(5, 3)] + [read(COMPLEMENT_ROW, word) for word in range(WORDS)]
 
     # burst write one cycle after a read of its own row, onto opposite data
-    steps += [write(10, word, DATA[word], last=word == 3) for word in range(WORDS)]
-    steps += [read(10, word) for word in range(WORDS)]
+    steps += [write(COMPLEMENT_ROW, word, DATA[word], last=word == 3) for word in range(WORDS)]
+    steps += [read(COMPLEMENT_ROW, word) for word in range(WORDS)]
 
     # read of a parked word, then a read of another row while the burst is open
     steps += [write(7, 2, 0x5, last=False), read(7, 2), read(5, 1, stall=True), read(5, 1), read(7, 2)]
@@ -143,14 +141,14 @@ def opposite_cells(row, data):
 
 
 def ic_lines(cells, prefix="xdut."):
+    """Hold the low node of every cell at 0 V in the operating point; the cell pulls the other node up."""
     lines = []
     for row in range(ROWS):
         nodes = []
         for word in range(WORDS):
             for bit in range(BITS):
-                value = cells[row][word] >> bit & 1
-                name = f"{prefix}xarray.xr{row}c{column(bit, word)}"
-                nodes.append(f"v({name}.q)={{vdd*{value}}} v({name}.qb)={{vdd*{1 - value}}}")
+                low = "qb" if cells[row][word] >> bit & 1 else "q"
+                nodes.append(f"v({prefix}xarray.xr{row}c{column(bit, word)}.{low})=0")
         lines.append(".ic " + " ".join(nodes))
     return lines
 
@@ -219,14 +217,15 @@ def access_measures(period_ns):
 
 def sense_differentials(cycles, period_ns, data_of, prefix):
     """Measure DL - DLB of every slice at the SAE edge of each cycle, signed so that the right direction is positive."""
-    lines, names = [], []
+    lines = [f"let dline{bit} = v(xdut.xslice{bit}.dl) - v(xdut.xslice{bit}.dlb)" for bit in range(BITS)]
+    names = []
     for cycle in cycles:
         start = edge(cycle, period_ns)
         lines.append(f"meas tran sense_c{cycle} when v(xdut.sae)=$&half rise=1 td={start:.3f}n")
         for bit in range(BITS):
             name = f"{prefix}_c{cycle}_b{bit}"
             sign = 1 if data_of(cycle) >> bit & 1 else -1
-            lines.append(f"meas tran raw_{name} find v(xdut.xslice{bit}.dl,xdut.xslice{bit}.dlb) at=$&sense_c{cycle}")
+            lines.append(f"meas tran raw_{name} find dline{bit} at=$&sense_c{cycle}")
             lines.append(f"let {name} = {sign}*raw_{name}")
             names.append(name)
     return lines, names
@@ -248,14 +247,16 @@ def burst_write_measures(period_ns):
             name = f"wl_r{row}_c{cycle}"
             start = edge(cycle, period_ns)
             lines.append(f"meas tran {name} max v(xdut.wl{row}) from={start:.3f}n to={start + period_ns:.3f}n")
-            pulses.append(f"({name} gt $&half)")
+            pulses.append(f"({name} gt half)")
     lines.append("let wl_pulses = " + " + ".join(pulses))
 
     # highest low bitline while the landing pulse is up
     land = edge(BURST_CYCLES[-1], period_ns)
     lines.append(f"meas tran landing_on when v(xdut.wl{BURST_ROW})=$&half rise=1 td={land:.3f}n")
     lines.append(f"meas tran landing_off when v(xdut.wl{BURST_ROW})=$&half fall=1 td={land:.3f}n")
-    for word in range(WORDS):
+
+    # The fourth word is driven during the landing pulse, so only the first three are held.
+    for word in range(WORDS - 1):
         for bit in range(BITS):
             line = "bl" if not DATA[word] >> bit & 1 else "blb"
             name = f"low_c{column(bit, word)}"
@@ -269,7 +270,7 @@ def burst_write_measures(period_ns):
         for bit in range(BITS):
             name = f"cell_c{column(bit, word)}"
             lines.append(f"meas tran {name} find v(xdut.xarray.xr{BURST_ROW}c{column(bit, word)}.q) at=$&stop")
-            wrong.append(f"({name} lt $&half)" if DATA[word] >> bit & 1 else f"({name} gt $&half)")
+            wrong.append(f"({name} lt half)" if DATA[word] >> bit & 1 else f"({name} gt half)")
     lines.append("let cells_wrong = " + " + ".join(wrong))
     return lines + ["echo cells_wrong = $&cells_wrong", "echo wl_pulses = $&wl_pulses", "echo low_bl_mv = $&low_bl_mv"]
 
@@ -303,7 +304,7 @@ def power_measures(period_ns):
 # files
 
 def control(saves, measures, period_ns, stop_ns):
-    lines = [".control", f"save {' '.join(saves)}", "run",
+    lines = [".control", f"save vpwr {' '.join(name for name in saves if name != 'vpwr')}", "run",
              "let supply = v(vpwr)[0]", "let half = supply/2", f"let stop = {stop_ns - 0.2:.3f}e-9", f"let period_s = {period_ns:.4f}e-9"]
     return lines + measures + [".endc"]
 
@@ -332,9 +333,11 @@ def write_expected(name, steps, cells, period_ns):
 
 def main():
     cells = random_cells()
+    complement = [row[:] for row in cells]
+    complement[COMPLEMENT_ROW] = [data ^ 0xF for data in DATA]
     for name, period_ns in (("pattern_100mhz", 10.0), ("pattern_150mhz", 20.0 / 3)):
-        write_bench(name, f"pattern stimulus at {1000 / period_ns:.0f} MHz", pattern_steps(), cells, period_ns)
-        write_expected(name, pattern_steps(), cells, period_ns)
+        write_bench(name, f"pattern stimulus at {1000 / period_ns:.0f} MHz", pattern_steps(), complement, period_ns)
+        write_expected(name, pattern_steps(), complement, period_ns)
 
     outputs = ["clk", "dout0", "dout1", "dout2", "dout3"]
     write_bench("access", "access-time stimulus and measures", access_steps(), cells, 10.0, outputs, access_measures(10.0))

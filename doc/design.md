@@ -19,7 +19,7 @@ noaburst is a 16 x 16 6T SRAM with 4:1 column interleaving and 4-bit words. Bit 
 | TRIM[2:0] | in | Sense-enable delay code, 0 fastest. Static. |
 | VPWR, VGND | supply | 1.62 to 1.98 V. |
 
-Every input but RST_N and TRIM must be stable for a setup time before CLK rises, because the macro decodes the next access while CLK is low. READY is valid before the edge that it refers to.
+Every input but RST_N and TRIM must be stable for a setup time before CLK rises, because the macro decodes the next access while CLK is low, and must hold for a short time after it, because the decision and data latches close at that edge. READY is valid before the edge that it refers to.
 
 ## Floor plan and wire loads
 
@@ -33,6 +33,7 @@ The bitcell pitch is 2.5 um along the word line and 1.7 um along the bitline, so
 | data line DL, DLB | 15 um | 2.3 fF each line | spice/slice.sp |
 | PCB, SEL, KEEPB, HOLD, SAE, WDE, DLEQB across 4 slices | 40 um | 6.0 fF each | spice/noaburst.sp |
 | WLEN along the decoder | 16 x 1.7 um = 27.2 um | 4.1 fF | spice/noaburst.sp |
+| predecode lines PA, PB | 16 x 1.7 um = 27.2 um | 4.1 fF each | spice/decoder.sp |
 
 ## Leaf cells
 
@@ -50,7 +51,7 @@ Leaf cells are xschem schematics in cells/, each with its symbol. Port order is 
 | wldriver | PA PB WLEN WL VDD VSS |
 | delaychain | START TRIM0 TRIM1 TRIM2 SAE WLOFF VDD VSS |
 
-The bitcell's storage nodes are Q (BL side) and QB. A cell holds 1 when Q is high. The write driver drives DL to D and DLB to its complement, and the sense amplifier's Q is 1 when DL is above DLB, so DOUT equals the stored bit.
+The keeper restores the high line with a cross-coupled PMOS pair behind a PMOS enable, and holds the low line of a parked pair with one pull-down a line, switched on by HOLD together with the other line being high (see doc/notes/keeper-nmos-pair.md). The bitcell's storage nodes are Q (BL side) and QB. A cell holds 1 when Q is high. The write driver drives DL to D and DLB to its complement, and the sense amplifier's Q is 1 when DL is above DLB, so DOUT equals the stored bit.
 
 Every PMOS that touches a bitline (precharge, equaliser, keeper, mux) has L = 0.25 um. The device leakage bench (bench/block/device_leakage.sp, run with `signoff sim bench/block/devices.toml device_leakage --corner ff,fs`) gives these off-state currents for a 1 um wide device at 1.98 V and 125 C, in nA:
 
@@ -67,17 +68,17 @@ At L = 0.25 um every PMOS on a low line together leaks well under 1 nA, far insi
 
 ## Cycle
 
-The controller decides the next access while CLK is low, from the inputs and its registered state. Latches of sky130_fd_sc_hd (dlxtn, transparent while CLK is low) hold the decisions through the high phase. Every analog action is a pulse that the timing block starts from the rising edge of CLK and gates with the latched levels, and every pulse ends before CLK falls.
+The controller decides the next access while CLK is low, from the inputs and its registered state. Latches of sky130_fd_sc_hd (dlxtn, transparent while CLK is low) hold the decisions through the high phase. Every analog action is a pulse that the timing block starts from the rising edge of CLK and gates with the latched levels. Every pulse ends by the fall of CLK, except SAE, whose last gate takes CLK and so ends one gate after it (0.23 to 0.44 ns).
 
 | Pulse | Active | When |
 | --- | --- | --- |
 | PCB | low | precharge, from the edge for the precharge time, when PRE |
-| DLEQB | low | data-line equalise, the same window, for every read |
+| DLEQB | low | data-line equalise, the same window, for every read and write |
 | START | high | from the end of the precharge window to the fall of CLK, when WL or WR |
 | WLEN | high | START until WLOFF, when WL |
 | WDE | high | START until WLOFF, when WR |
 | SEL[w] | high | random read: START until SAE; held read: end of the equalise window until SAE; write: with WDE. Only for the addressed column w. |
-| SAE | high | random read: the delay chain's trimmed tap; held read: a short fixed delay after the equalise window. Ends at the fall of CLK. |
+| SAE | high | random read: the delay chain's trimmed tap; held read: a short fixed delay after the equalise window. Two buffers hold it back until SEL has dropped, so the latch's kickback stays off the bitline. |
 | KEEPB[w] | high (keeper off) | during PCB, and during WDE on the driven column |
 | HOLD[w] | high | latched level: word w is parked |
 
