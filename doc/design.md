@@ -51,7 +51,7 @@ Leaf cells are xschem schematics in cells/, each with its symbol. Port order is 
 | wldriver | PA PB WLEN WL VDD VSS |
 | delaychain | START TRIM0 TRIM1 TRIM2 SAE WLOFF VDD VSS |
 
-The keeper restores the high line with a cross-coupled PMOS pair behind a PMOS enable, and holds the low line of a parked pair with one pull-down a line, switched on by HOLD together with the other line being high (see doc/notes/keeper-nmos-pair.md). The bitcell's storage nodes are Q (BL side) and QB. A cell holds 1 when Q is high. The write driver drives DL to D and DLB to its complement, and the sense amplifier's Q is 1 when DL is above DLB, so DOUT equals the stored bit.
+The keeper restores the high line with a cross-coupled PMOS pair behind a PMOS enable, and holds the low line of a parked pair with one pull-down a line, switched on by HOLD together with the other line being high (see the note Keeper NMOS pair in doc/notes). The bitcell's storage nodes are Q (BL side) and QB. A cell holds 1 when Q is high. The write driver drives DL to D and DLB to its complement, and the sense amplifier's Q is 1 when DL is above DLB, so DOUT equals the stored bit.
 
 Every PMOS that touches a bitline (precharge, equaliser, keeper, mux) has L = 0.25 um. The device leakage bench (bench/block/device_leakage.sp, run with `signoff sim bench/block/devices.toml device_leakage --corner ff,fs`) gives these off-state currents for a 1 um wide device at 1.98 V and 125 C, in nA:
 

@@ -1,10 +1,10 @@
 # Average power over the limit
 
-The power bench draws 511 uW at tt (schematic, `signoff sim signoff/noaburst.toml power --corner tt`), about twice the specification's 250 uW, on alternating random reads and writes at 100 MHz. That is 5.1 pJ a cycle.
+The power bench draws 512 uW at tt (schematic, whole `signoff run signoff/noaburst.toml`), about twice the specification's 250 uW, on alternating random reads and writes at 100 MHz. That is 5.1 pJ a cycle.
 
 ## Where the energy goes
 
-A copy of the power bench with one supply source for each block (not committed) gave the split below at tt, averaged over the same eight cycles. Between switching events every block draws under 1 uA, so the whole figure is switching energy.
+A copy of the power bench with one supply source for each block (not committed, run at tt before device bypass was switched on) gave the split below, averaged over the same eight cycles. Between switching events every block draws under 1 uA, so the whole figure is switching energy.
 
 | Block | pJ a cycle |
 | --- | --- |

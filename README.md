@@ -1,0 +1,109 @@
+# noaburst
+
+noaburst is a 1 kbit 6T SRAM hard macro on SKY130 for the sample buffers of a radio baseband. It has 16 rows by 16 columns with 4:1 column interleaving and 4-bit words, runs at 100 MHz from 1.62 to 1.98 V and from -40 to 125 C, and is built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells. When a run of accesses stays within one row, the macro fires the word line and precharge once and reads the following words from the bitlines, which still hold the row. A burst write parks its words on their bitlines and lands the whole row with one word-line pulse. Random accesses work unchanged.
+
+## Block diagram
+
+```
+ CLK, RST_N, EN, WE, LAST,                                     DIN[3:0]
+ BURST_EN, ADDR[5:0]                                              |
+        |                                                         |
+        v                                                         v
+ +---------------------+  decisions  +-----------------------------------------+
+ | burst controller    |------------>| timing block                            |
+ | (SystemVerilog,     |             | decision and data latches, pulse gates, |
+ |  d_cosim in ngspice)|--> READY    | self-timed delay chain <-- TRIM[2:0]    |
+ +---------------------+             +-----------------------------------------+
+                                        | RA[3:0], WLEN      | PCB, KEEPB, HOLD, SEL,
+                                        v                    | DLEQB, WDE, SAE, D
+                                  +-------------+            v
+                                  | row decoder |   +----------------------------+
+                                  | NAND predec.|   | 4 I/O slices, 4 columns    |
+                                  | + WL driver |   | each: precharge, keepers,  |
+                                  +-------------+   | 4:1 mux, write driver,     |
+                                        | WL[15:0]  | StrongARM sense amplifier  |
+                                        v           +----------------------------+
+                                  +-------------+          ^              |
+                                  | 16 x 16 6T  |<-------->+              v
+                                  | array       | BL, BLB[15:0]       DOUT[3:0]
+                                  +-------------+
+```
+
+## Results
+
+Every figure below comes from transistor-level simulation of the schematic netlists, with estimated wire loads, in ngspice through `signoff`. None is from an extracted layout or from the model, which do not exist yet.
+
+| Figure | Limit | tt | ss | ff | sf | fs | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pattern.bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| pattern.words_checked | at least 24 | 24 | 24 | 24 | 24 | 24 | met |
+| pattern.sae_margin_mv, smallest read differential at SAE | counted as a bit error under 40 | 1074 | 996 | 1158 | 942 | 1285 | |
+| access.tcq_ns (ns) | at most 5 | 2.29 | 3.52 | 1.81 | 3.09 | 2.09 | met |
+| access.tcq_open_burst_ns (ns), included in tcq_ns | | 2.21 | 3.44 | 1.78 | 3.01 | 2.05 | |
+| hold.dv4_mv (mV) | at least 120 | 378 | 286 | 452 | 250 | 460 | met |
+| offset.offset_mv, \|mean\| + 3 sigma of 50 samples (mV) | at most 40 | 28.1 | 26.1 | 29.0 | 26.7 | 28.6 | met |
+| burst_write.cells_wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| burst_write.wl_pulses | exactly 1 | 1 | 1 | 1 | 1 | 1 | met |
+| burst_write.low_bl_mv (mV) | at most 150 | 23.8 | 19.6 | 31.5 | 17.6 | 27.1 | met |
+| energy.burst_ratio | at most 0.6, tt | 0.555 | | | | | met |
+| energy.e_random_pj (pJ) | | 4.92 | | | | | |
+| energy.e_held_pj (pJ) | | 2.03 | | | | | |
+| energy.e_burst_pj (pJ) | | 2.73 | | | | | |
+| power.avg_uw (uW) | at most 250, tt | 512 | | | | | missed, pending |
+| leakage.array_ua (uA), stretch | at most 5, ff | | | 0.154 | | | met |
+| pattern_150mhz.bit_errors, stretch | 0, tt | 0 | | | | | met |
+| pattern_150mhz.words_checked, stretch | at least 24, tt | 24 | | | | | met |
+| pattern_150mhz.sae_margin_mv | | 1069 | | | | | |
+
+hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). The specification's rows on the model, the controller's bench and reset test, and the controller's flow have no bench yet and are listed in signoff/pending.
+
+Every value in the table comes from one whole `signoff run signoff/noaburst.toml` on the schematic netlists, which ended SIGNOFF OPEN. The per-bit and per-cycle measures behind each figure (the delay of each DOUT bit, the differential of each held column, the word-line peak of each row) are printed by the same run and kept in its logs under build/signoff/noaburst/.
+
+## Ports
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| CLK | input | The rising edge starts every operation. |
+| RST_N | input | Asynchronous reset of the controller, active low. |
+| EN | input | Access enable. |
+| WE | input | 1 for a write. |
+| LAST | input | With WE, 1 commits the row in this cycle and 0 parks the word on its bitlines. |
+| BURST_EN | input | 1 allows held reads and parked writes, 0 makes every access a random one. |
+| ADDR[5:0] | input | Row ADDR[5:2], word ADDR[1:0]. |
+| DIN[3:0] | input | Write data. |
+| DOUT[3:0] | output | Read data, held until the next read. |
+| READY | output | 0 when the coming cycle is spent landing parked words. |
+| TRIM[2:0] | input | Sense-enable delay code, 0 fastest, static. |
+| VPWR, VGND | supply | 1.62 to 1.98 V. |
+
+Inputs change 2 ns after the rising edge of CLK in every bench. The macro decodes the next access while CLK is low and latches the decision at the rising edge, so inputs must be stable before that edge.
+
+## Using the macro
+
+A read of the row that was last pulsed, within three cycles of that pulse, is served from the bitlines (a held read). Writes with LAST low park their words on the bitlines, and the row lands with one word-line pulse at the first idle cycle, at a write with LAST high, or at the third cycle after the first parked word. An access to another row while words are parked, or an access with BURST_EN low while words are parked, gets READY low: the macro lands the parked words in that cycle, and you must present the same access again at the next edge. Before you stop CLK, hold BURST_EN low for one cycle, which lands any parked words and closes the row. BURST_EN high assumes that CLK runs at 100 MHz.
+
+The trim code is set by the committed file bench/trim_code.sp (code 3), chosen at tt. The production trim search is not built yet.
+
+The circuit design, the cycle and the operations table are in noaburst circuit design, the review table in Design review, and the design failures met on the way in short notes, all under doc/.
+
+## Building and testing
+
+You need a Linux machine with ngspice 45, xschem, Icarus Verilog 13, GNU make, Python 3 and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command installed on the project's machines, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
+
+Build the cell netlists and the controller:
+
+    make
+
+Run the pattern at typical and print its figures (`make sim CORNER=ss` for another corner):
+
+    make sim
+
+Run the tests, which is what CI runs (`.ci/run` calls it):
+
+    make test
+
+`make test` runs the unit tests of the project's own measurement code, checks that tests/cases/ matches its generator, runs `signoff run` on every configuration in signoff/, and prints the pending list. A whole sign-off run took 13 minutes on an eight-core machine (77 core-minutes). The core-seconds of each bench are in Bench times, under doc/.
+
+## Open items
+
+signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet: the model, the production trim target, the controller's own bench, reset test and flow, the slice layout, the planted faults and the datasheet. Average power is the one specification row that is measured and missed, at about twice its limit.
