@@ -57,7 +57,7 @@ Every figure below comes from transistor-level simulation of the schematic netli
 
 hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). The specification's rows on the model, the controller's bench and reset test, and the controller's flow have no bench yet and are listed in signoff/pending.
 
-Every value in the table comes from one whole `signoff run signoff/noaburst.toml` on the schematic netlists, which ended SIGNOFF OPEN. The per-bit and per-cycle measures behind each figure (the delay of each DOUT bit, the differential of each held column, the word-line peak of each row) are printed by the same run and kept in its logs under build/signoff/noaburst/.
+Every value in the table comes from one whole `signoff run signoff/noaburst.toml` on the schematic netlists, which ended SIGNOFF OPEN, and `.ci/run` on a clean clone of the same commit printed the same values. The per-bit and per-cycle measures behind each figure (the delay of each DOUT bit, the differential of each held column, the word-line peak of each row) are printed by the same run and kept in its logs under build/signoff/noaburst/.
 
 ## Ports
 
@@ -102,7 +102,7 @@ Run the tests, which is what CI runs (`.ci/run` calls it):
 
     make test
 
-`make test` runs the unit tests of the project's own measurement code, checks that tests/cases/ matches its generator, runs `signoff run` on every configuration in signoff/, and prints the pending list. A whole sign-off run took 13 minutes on an eight-core machine (77 core-minutes). The core-seconds of each bench are in Bench times, under doc/.
+`make test` runs the unit tests of the project's own measurement code, checks that tests/cases/ matches its generator, runs `signoff run` on every configuration in signoff/, and prints the pending list. A whole sign-off run took 13 minutes on an eight-core machine (77 core-minutes), and `.ci/run` on a clean clone took 15 minutes. The core-seconds of each bench are in Bench times, under doc/.
 
 ## Open items
 
