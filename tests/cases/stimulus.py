@@ -49,7 +49,7 @@ def pattern_steps():
     # held reads of the landed row, then a random read and a held read straight after it
     steps += [read(5, 0), read(5, 1), read(5, 2), read(5, 3), read(5, 2)]
 
-    # burst read of a row that holds the complement from power-up
+    # one more held read, then a burst read of a row that holds the complement from power-up
     steps += [read(5, 3)] + [read(COMPLEMENT_ROW, word) for word in range(WORDS)]
 
     # burst write one cycle after a read of its own row, onto opposite data
