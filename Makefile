@@ -5,12 +5,14 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 PYTHON ?= python3
 CORNER ?= tt
+RUN_MEMORY_KB := 3145728
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells rtl cases sim test test-measures test-cases signoff pending clean
+.PHONY: stopped-clock long-idle column-mismatch crossings
 all: cells rtl
 
 # netlist leaf schematics
@@ -33,6 +35,7 @@ $(BUILD)/noaburst_ctrl.vvp: rtl/noaburst_ctrl_cosim.sv rtl/noaburst_ctrl.sv
 # bench stimulus, committed beside its generator
 cases:
 	$(PYTHON) tests/cases/stimulus.py
+	$(PYTHON) tests/cases/idle_stimulus.py
 
 # pattern at one corner
 sim: all
@@ -46,13 +49,54 @@ test-measures:
 
 test-cases:
 	$(PYTHON) tests/cases/stimulus.py
+	$(PYTHON) tests/cases/idle_stimulus.py
 	git diff --exit-code -- tests/cases || { echo "tests/cases differs from what its generator writes"; exit 1; }
 
+# sign-off, as many runs at once as the cores and the free memory allow
+# A whole-macro ngspice run holds about 2.65 GB, so each run is booked at 3 GB of MemAvailable.
 signoff: all
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
+	@cores=$$(nproc) || { echo "signoff: nproc failed"; exit 1; }; \
+	available_kb=$$(awk '/^MemAvailable:/ { print $$2 }' /proc/meminfo) || available_kb=; \
+	case "$$available_kb" in ''|*[!0-9]*) echo "signoff: cannot read MemAvailable from /proc/meminfo"; exit 1;; esac; \
+	jobs=$$((available_kb / $(RUN_MEMORY_KB))); \
+	[ $$jobs -le $$cores ] || jobs=$$cores; \
+	[ $$jobs -ge 1 ] || jobs=1; \
+	echo "signoff: -j $$jobs ($$cores cores, $$((available_kb / 1024)) MB available, 3 GB a run)"; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run -j $$jobs $$config"; \
+	  signoff run -j $$jobs $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+# stopped clock and long idle at the hot corners, outside CI
+IDLE_CORNERS := ff,fs
+
+stopped-clock: all
+	signoff sim bench/extra/idle.toml stopped_clock --corner $(IDLE_CORNERS) -j 2 --out $(BUILD)/extra/stopped_clock
+	signoff sim bench/extra/idle.toml burst_stop --corner ff --out $(BUILD)/extra/burst_stop
+
+long-idle: all
+	signoff sim bench/extra/idle.toml long_idle --corner $(IDLE_CORNERS) -j 2 --out $(BUILD)/extra/long_idle
+
+# column read and write with bitcell mismatch, outside CI
+MISMATCH_CORNERS := sf,fs
+MISMATCH_SAMPLES := 50
+
+column-mismatch: cells
+	signoff sim bench/extra/column.toml column_mismatch --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) -j 2 --out $(BUILD)/extra/column_mismatch
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
+# The process corners bring the temperature: ss and sf at -40 C, ff and fs at 125 C.
+CROSSINGS_OUT ?= $(BUILD)/crossings
+CROSSING_BENCHES := control:control_decoder devices:device_leakage read:read_precharge write:write_driver
+
+crossings: cells
+	@for pair in $(CROSSING_BENCHES); do \
+	  block=$${pair%%:*}; bench=$${pair#*:}; \
+	  echo "crossings: $$bench, slow and cold at 1.62 and 1.98 V"; \
+	  signoff sim bench/block/$$block.toml $$bench --corner ss,sf --at vdd=1.62,1.98 -j 2 --out $(CROSSINGS_OUT)/$$bench/cold || exit 1; \
+	  echo "crossings: $$bench, fast and hot at 1.62 V"; \
+	  signoff sim bench/block/$$block.toml $$bench --corner ff,fs --at vdd=1.62 -j 2 --out $(CROSSINGS_OUT)/$$bench/hot || exit 1; \
 	done
 
 pending:

@@ -43,7 +43,9 @@ cdout0 dout0 0 10f
 cdout1 dout1 0 10f
 cdout2 dout2 0 10f
 cdout3 dout3 0 10f
+cready ready 0 10f
 xregister0 clk dout0 0 0 vhost vhost register0 sky130_fd_sc_hd__dfxtp_1
 xregister1 clk dout1 0 0 vhost vhost register1 sky130_fd_sc_hd__dfxtp_1
 xregister2 clk dout2 0 0 vhost vhost register2 sky130_fd_sc_hd__dfxtp_1
 xregister3 clk dout3 0 0 vhost vhost register3 sky130_fd_sc_hd__dfxtp_1
+xregister_ready clk ready 0 0 vhost vhost register_ready sky130_fd_sc_hd__dfxtp_1

@@ -52,33 +52,5 @@ cdlb dlb 0 2.3f
 xdout q 0 0 vdd vdd dout sky130_fd_sc_hd__buf_4
 cdout dout 0 10f
 
-.control
-save xsa.outl xsa.outr
-let low = -0.128
-let high = 0.128
-
-* halve the bracket nine times, 0.5 mV resolution
-* Only source values change between runs, so the mismatch sample stays. The decision is
-* read from the latch nodes, because near the trip point Q can take longer than the run.
-let step = 0
-while step lt 9
-  let middle = (low + high)/2
-  let dropbl = middle*(middle lt 0)
-  let dropblb = -middle*(middle gt 0)
-  alter vdropbl0 dc = $&dropbl
-  alter vdropblb0 dc = $&dropblb
-  tran 5p 1.8n
-  let last = length(time) - 1
-  let decided = v(xsa.outr)[last] - v(xsa.outl)[last]
-  if decided gt 0
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
-
-let offset_mv = 1000*(low + high)/2
-print offset_mv
-.endc
+.include offset_search.sp
 .end

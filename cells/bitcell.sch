@@ -12,7 +12,7 @@ C {iopin.sym} -300 -170 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -140 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1
 W=0.42
-L=0.25
+L=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,9 +28,9 @@ C {lab_pin.sym} 20 -230 0 1 {name=l1s lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l1g lab=QB}
 C {lab_pin.sym} 20 -170 0 1 {name=l1d lab=Q}
 C {lab_pin.sym} 20 -200 0 1 {name=l1b lab=VDD}
-T {pull-up, 0.42/0.25: L 0.25 leaks 0.05 nA/um at ff, 125 C, against 206 nA at L 0.15; minimum width keeps the write easy at sf} 60 -220 0 0 0.2 0.2 {}
+T {pull-up, 0.42/1.0: weakened with the access device, so the cell still writes in 0.86 ns at fs, 1.62 V, 125 C; long L also leaks little} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2
-W=1.0
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -47,10 +47,10 @@ C {lab_pin.sym} 20 -130 0 1 {name=l2d lab=Q}
 C {lab_pin.sym} -20 -100 0 0 {name=l2g lab=QB}
 C {lab_pin.sym} 20 -70 0 1 {name=l2s lab=VSS}
 C {lab_pin.sym} 20 -100 0 1 {name=l2b lab=VSS}
-T {pull-down, 1.0/0.15: twice the access width holds a read bump near 0.2 V against a 0.9 V trip at ff, 125 C} 60 -120 0 0 0.2 0.2 {}
+T {pull-down, 0.5/0.15: against the long access device the read bump stays under 0.09 V at every corner} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3
-W=0.5
-L=0.15
+W=0.42
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,10 +66,10 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3d lab=BL}
 C {lab_pin.sym} -20 0 0 0 {name=l3g lab=WL}
 C {lab_pin.sym} 20 30 0 1 {name=l3s lab=Q}
 C {lab_pin.sym} 20 0 0 1 {name=l3b lab=VSS}
-T {access, 0.5/0.15: wider reads faster but raises the parked low bitline while a landing flips the cell} 60 -20 0 0 0.2 0.2 {}
+T {access, 0.42/1.5: reads 33 uA at tt (18 to 59 uA over the crossings), so a read pulse that closes after SAE leaves a partial swing} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M4
 W=0.42
-L=0.25
+L=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1420 -170 0 1 {name=l4d lab=QB}
 C {lab_pin.sym} 1420 -200 0 1 {name=l4b lab=VDD}
 T {pull-up, as M1} 1460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M5
-W=1.0
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -106,8 +106,8 @@ C {lab_pin.sym} 1420 -70 0 1 {name=l5s lab=VSS}
 C {lab_pin.sym} 1420 -100 0 1 {name=l5b lab=VSS}
 T {pull-down, as M2} 1460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M6
-W=0.5
-L=0.15
+W=0.42
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 -170 0 1 {name=l2s lab=DLB}
 C {lab_pin.sym} 20 -200 0 1 {name=l2b lab=VSS}
 T {write pass, as MNBL} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPBL[0:3]
-W=0.42
+W=0.84
 L=0.25
 nf=1
 mult=1
@@ -79,9 +79,9 @@ C {lab_pin.sym} 20 -130 0 1 {name=l3s lab=DL}
 C {lab_pin.sym} -20 -100 0 0 {name=l3g lab=SELB0,SELB1,SELB2,SELB3}
 C {lab_pin.sym} 20 -70 0 1 {name=l3d lab=BL0,BL1,BL2,BL3}
 C {lab_pin.sym} 20 -100 0 1 {name=l3b lab=VDD}
-T {read pass, 0.42/0.25: the NMOS is off near VDD, so reads go through this; minimum width keeps DL light} 60 -120 0 0 0.2 0.2 {}
+T {read pass, 0.84/0.25: the NMOS is off near VDD, so reads go through this; at 0.42 DL lagged the bitline by half its swing} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPBLB[0:3]
-W=0.42
+W=0.84
 L=0.25
 nf=1
 mult=1
@@ -141,7 +141,7 @@ T {SEL complement, minimum width} 60 280 0 0 0.2 0.2 {}
 T {data-line equaliser} 1180 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MPDL
 W=0.42
-L=0.25
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,10 +157,10 @@ C {lab_pin.sym} 1220 -330 0 1 {name=l7s lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l7g lab=DLEQB}
 C {lab_pin.sym} 1220 -270 0 1 {name=l7d lab=DL}
 C {lab_pin.sym} 1220 -300 0 1 {name=l7b lab=VDD}
-T {DL pull-up, 0.42/0.25: DL is a few fF, restored well inside the 0.5 ns window} 1260 -320 0 0 0.2 0.2 {}
+T {DL pull-up, 0.42/0.15: short channel, so it injects little charge onto DL as DLEQB turns it off} 1260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPDLB
 W=0.42
-L=0.25
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1220 -200 0 1 {name=l8b lab=VDD}
 T {DLB pull-up, as MPDL} 1260 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPEQ
 W=0.42
-L=0.25
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -6,6 +6,7 @@ S {}
 E {}
 T {Sense-enable delay chain} -400 -700 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -520 0 0 {name=p1 lab=START}
+C {ipin.sym} -400 -550 0 0 {name=p9 lab=STARTW}
 C {ipin.sym} -400 -490 0 0 {name=p2 lab=TRIM0}
 C {ipin.sym} -400 -460 0 0 {name=p3 lab=TRIM1}
 C {ipin.sym} -400 -430 0 0 {name=p4 lab=TRIM2}
@@ -13,8 +14,8 @@ C {opin.sym} -380 -400 0 0 {name=p5 lab=SAE}
 C {opin.sym} -380 -370 0 0 {name=p6 lab=WLOFF}
 C {iopin.sym} -400 -340 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -310 0 0 {name=p8 lab=VSS}
-T {stages 1 to 14} -20 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPA[1:14]
+T {stages 1 to 11} -20 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPA[1:11]
 W=0.42
 L=0.15
 nf=1
@@ -29,11 +30,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -330 0 1 {name=l1s lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=l1g lab=START,O1,O2,O3,O4,O5,O6,O7,O8,O9,O10,O11,O12,O13}
-C {lab_pin.sym} 20 -270 0 1 {name=l1d lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11,N12,N13,N14}
+C {lab_pin.sym} -20 -300 0 0 {name=l1g lab=START,O1,O2,O3,O4,O5,O6,O7,O8,O9,O10}
+C {lab_pin.sym} 20 -270 0 1 {name=l1d lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11}
 C {lab_pin.sym} 20 -300 0 1 {name=l1b lab=VDD}
 T {NAND pull-up from the stage input, 0.42/0.15: minimum, it only keeps N high before the input rises} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPB[1:14]
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPB[1:11]
 W=0.42
 L=0.15
 nf=1
@@ -48,11 +49,30 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -230 0 1 {name=l2s lab=VDD}
-C {lab_pin.sym} -20 -200 0 0 {name=l2g lab=START}
-C {lab_pin.sym} 20 -170 0 1 {name=l2d lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11,N12,N13,N14}
+C {lab_pin.sym} -20 -200 0 0 {name=l2g lab=START,START,START,START,START,START,START,START,STARTW,STARTW,STARTW}
+C {lab_pin.sym} 20 -170 0 1 {name=l2d lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11}
 C {lab_pin.sym} 20 -200 0 1 {name=l2b lab=VDD}
-T {NAND pull-up from START, 0.42/0.15: resets every stage at once within 0.3 ns at tt} 60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNA[1:14]
+T {NAND pull-up from START, 0.42/0.15: resets every stage at once; stages 9 to 11 take STARTW, so reads stop at the taps} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNA[1:11]
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -130 0 1 {name=l3d lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11}
+C {lab_pin.sym} -20 -100 0 0 {name=l3g lab=START,O1,O2,O3,O4,O5,O6,O7,O8,O9,O10}
+C {lab_pin.sym} 20 -70 0 1 {name=l3s lab=MID1,MID2,MID3,MID4,MID5,MID6,MID7,MID8,MID9,MID10,MID11}
+C {lab_pin.sym} 20 -100 0 1 {name=l3b lab=VSS}
+T {stack top, 0.42/0.5: a long NMOS like the bitcell's access device, so each stage follows NMOS current over corners; at L 1.0 the step grew to 0.2 ns} 60 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB[1:11]
 W=0.5
 L=0.15
 nf=1
@@ -66,30 +86,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -130 0 1 {name=l3d lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11,N12,N13,N14}
-C {lab_pin.sym} -20 -100 0 0 {name=l3g lab=START,O1,O2,O3,O4,O5,O6,O7,O8,O9,O10,O11,O12,O13}
-C {lab_pin.sym} 20 -70 0 1 {name=l3s lab=MID1,MID2,MID3,MID4,MID5,MID6,MID7,MID8,MID9,MID10,MID11,MID12,MID13,MID14}
-C {lab_pin.sym} 20 -100 0 1 {name=l3b lab=VSS}
-T {stack top, 0.5/0.15: the bitcell's access device, gate driven by the previous stage as WL drives the cell} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB[1:14]
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 -30 0 1 {name=l4d lab=MID1,MID2,MID3,MID4,MID5,MID6,MID7,MID8,MID9,MID10,MID11,MID12,MID13,MID14}
-C {lab_pin.sym} -20 0 0 0 {name=l4g lab=START}
+C {lab_pin.sym} 20 -30 0 1 {name=l4d lab=MID1,MID2,MID3,MID4,MID5,MID6,MID7,MID8,MID9,MID10,MID11}
+C {lab_pin.sym} -20 0 0 0 {name=l4g lab=START,START,START,START,START,START,START,START,STARTW,STARTW,STARTW}
 C {lab_pin.sym} 20 30 0 1 {name=l4s lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4b lab=VSS}
-T {stack bottom, 1.0/0.15: the bitcell's pull-down device, held on by START as QB holds the cell's} 60 -20 0 0 0.2 0.2 {}
+T {stack bottom, 0.5/0.15: the bitcell's pull-down device, held on by START or STARTW as QB holds the cell's} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MC1
 W=0.42
 L=0.5
@@ -110,7 +111,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l5s lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l5b lab=VSS}
 T {stage 1 load, off 0.42/0.5: a drain junction loads N as the access drains load a bitline; small, for code 0 near 0.25 ns at tt} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MC[2:8]
-W=1.5
+W=0.42
 L=0.5
 nf=1
 mult=1
@@ -127,8 +128,8 @@ C {lab_pin.sym} 20 170 0 1 {name=l6d lab=N2,N3,N4,N5,N6,N7,N8}
 C {lab_pin.sym} -20 200 0 0 {name=l6g lab=VSS}
 C {lab_pin.sym} 20 230 0 1 {name=l6s lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l6b lab=VSS}
-T {tap stage load, off 1.5/0.5: drain junction sets the trim step near 78 ps at tt; L 0.5 to leak little} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MC[9:14]
+T {tap stage load, off 0.42/0.5: small, the long stack already sets a trim step near 135 ps at tt} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MC[9:11]
 W=3.6
 L=0.5
 nf=1
@@ -142,13 +143,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 1 {name=l7d lab=N9,N10,N11,N12,N13,N14}
+C {lab_pin.sym} 20 270 0 1 {name=l7d lab=N9,N10,N11}
 C {lab_pin.sym} -20 300 0 0 {name=l7g lab=VSS}
 C {lab_pin.sym} 20 330 0 1 {name=l7s lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l7b lab=VSS}
-T {WLOFF stage load, off 3.6/0.5: drain junction puts WLOFF near 1.2 ns at tt, 0.4 ns after the slowest SAE} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPO[1:14]
-W=1.0
+T {write-end stage load, off 3.6/0.5: puts WLOFF half again past the slowest write} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPO[1:11]
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -162,11 +163,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 370 0 1 {name=l8s lab=VDD}
-C {lab_pin.sym} -20 400 0 0 {name=l8g lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11,N12,N13,N14}
-C {lab_pin.sym} 20 430 0 1 {name=l8d lab=O1,O2,O3,O4,O5,O6,O7,O8,O9,O10,O11,O12,O13,O14}
+C {lab_pin.sym} -20 400 0 0 {name=l8g lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11}
+C {lab_pin.sym} 20 430 0 1 {name=l8d lab=O1,O2,O3,O4,O5,O6,O7,O8,O9,O10,O11}
 C {lab_pin.sym} 20 400 0 1 {name=l8b lab=VDD}
-T {output pull-up, 1.0/0.15: fast rise, so the NMOS stack above sets the stage delay} 60 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNO[1:14]
+T {output pull-up, 0.84/0.15: fast rise, so the NMOS stack above sets the stage delay} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MNO[1:11]
 W=0.42
 L=0.15
 nf=1
@@ -180,8 +181,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 470 0 1 {name=l9d lab=O1,O2,O3,O4,O5,O6,O7,O8,O9,O10,O11,O12,O13,O14}
-C {lab_pin.sym} -20 500 0 0 {name=l9g lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11,N12,N13,N14}
+C {lab_pin.sym} 20 470 0 1 {name=l9d lab=O1,O2,O3,O4,O5,O6,O7,O8,O9,O10,O11}
+C {lab_pin.sym} -20 500 0 0 {name=l9g lab=N1,N2,N3,N4,N5,N6,N7,N8,N9,N10,N11}
 C {lab_pin.sym} 20 530 0 1 {name=l9s lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l9b lab=VSS}
 T {output pull-down, 0.42/0.15: minimum, it only resets the tap} 60 480 0 0 0.2 0.2 {}
@@ -392,10 +393,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2420 -130 0 1 {name=l20s lab=VDD}
-C {lab_pin.sym} 2380 -100 0 0 {name=l20g lab=O14}
+C {lab_pin.sym} 2380 -100 0 0 {name=l20g lab=O11}
 C {lab_pin.sym} 2420 -70 0 1 {name=l20d lab=WLOFFB}
 C {lab_pin.sym} 2420 -100 0 1 {name=l20b lab=VDD}
-T {WLOFF NAND with O14, 0.84/0.15: light load on the last tap} 2460 -120 0 0 0.2 0.2 {}
+T {WLOFF NAND with O11, 0.84/0.15: light load on the last tap} 2460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MNW1
 W=0.84
 L=0.15
@@ -411,7 +412,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2420 -30 0 1 {name=l21d lab=WLOFFB}
-C {lab_pin.sym} 2380 0 0 0 {name=l21g lab=O14}
+C {lab_pin.sym} 2380 0 0 0 {name=l21g lab=O11}
 C {lab_pin.sym} 2420 30 0 1 {name=l21s lab=WLOFFS}
 C {lab_pin.sym} 2420 0 0 1 {name=l21b lab=VSS}
 T {WLOFF NAND, 0.84/0.15: two in series, light load on the last tap} 2460 -20 0 0 0.2 0.2 {}
@@ -468,10 +469,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2420 270 0 1 {name=l25s lab=VDD}
-C {lab_pin.sym} 2380 300 0 0 {name=l25g lab=START}
+C {lab_pin.sym} 2380 300 0 0 {name=l25g lab=STARTW}
 C {lab_pin.sym} 2420 330 0 1 {name=l25d lab=WLOFFB}
 C {lab_pin.sym} 2420 300 0 1 {name=l25b lab=VDD}
-T {WLOFF NAND, START input, as MPW1: WLOFF falls with START, not after the chain resets} 2460 280 0 0 0.2 0.2 {}
+T {WLOFF NAND, STARTW input, as MPW1: WLOFF falls with STARTW, not after the chain resets} 2460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MNW1S
 W=0.84
 L=0.15
@@ -487,7 +488,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2420 370 0 1 {name=l26d lab=WLOFFS}
-C {lab_pin.sym} 2380 400 0 0 {name=l26g lab=START}
+C {lab_pin.sym} 2380 400 0 0 {name=l26g lab=STARTW}
 C {lab_pin.sym} 2420 430 0 1 {name=l26s lab=VSS}
 C {lab_pin.sym} 2420 400 0 1 {name=l26b lab=VSS}
-T {WLOFF NAND, START input, as MNW1} 2460 380 0 0 0.2 0.2 {}
+T {WLOFF NAND, STARTW input, as MNW1} 2460 380 0 0 0.2 0.2 {}

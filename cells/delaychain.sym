@@ -13,6 +13,8 @@ L 4 -60 -80 -60 80 {}
 L 4 60 -80 60 80 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=START dir=in}
 L 4 -80 -60 -60 -60 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=STARTW dir=in}
+L 4 -80 -30 -60 -30 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=TRIM0 dir=in}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=TRIM1 dir=in}

@@ -10,7 +10,7 @@ C {iopin.sym} -300 -170 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -280 -140 0 0 {name=p3 lab=PCB}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1
-W=1.5
+W=1.0
 L=0.25
 nf=1
 mult=1
@@ -27,9 +27,9 @@ C {lab_pin.sym} 20 -130 0 1 {name=l1t lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l1g lab=PCB}
 C {lab_pin.sym} 20 -70 0 1 {name=l1b lab=BL}
 C {lab_pin.sym} 20 -100 0 1 {name=l1k lab=VDD}
-T {pull-up, 1.5/0.25: BL from 0 V to within 10 mV of VDD in 0.74 ns at ss, -40 C, against 0.8 ns allowed} 60 -120 0 0 0.2 0.2 {}
+T {pull-up, 1.0/0.25: restores a written pair within the window at ss; wider kicked BL 0.1 V above VDD as PCB rose} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2
-W=1.5
+W=1.0
 L=0.25
 nf=1
 mult=1
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l2b lab=BLB}
 C {lab_pin.sym} 20 0 0 1 {name=l2k lab=VDD}
 T {pull-up, as M1, so both lines see equal load} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M3
-W=1.0
+W=0.42
 L=0.25
 nf=1
 mult=1
@@ -65,4 +65,4 @@ C {lab_pin.sym} 20 70 0 1 {name=l3t lab=BL}
 C {lab_pin.sym} -20 100 0 0 {name=l3g lab=PCB}
 C {lab_pin.sym} 20 130 0 1 {name=l3b lab=BLB}
 C {lab_pin.sym} 20 100 0 1 {name=l3k lab=VDD}
-T {equaliser, 1/0.25: L 0.25 leaks 0.04 nA at ff, 125 C, against 220 nA at L 0.15} 60 80 0 0 0.2 0.2 {}
+T {equaliser, 0.42/0.25: L 0.25 leaks 0.04 nA at ff, 125 C, against 220 nA at L 0.15} 60 80 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading it against the specification with kit data for numbers. Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it with its status. Findings R1 to R10 come from the first review and S1 to S6 from the second.
+The plan was reviewed twice before circuit work, by reading it against the specification with kit data for numbers. Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it with its status. Findings R1 to R10 come from the first review and S1 to S6 from the second. Findings T1 to T21 come from a third review, which read the first circuit's netlists and waveforms at trim code 3 and then the revised energy plan. A status of open means that the covering test or run is named but has not passed on the present circuit. The tt pattern run named in rows R5, R8 and T1 to T21 is one run of ``signoff sim signoff/noaburst.toml pattern --corner tt`` on the schematic, made while the revised circuit was still changing. No other corner of the revised circuit has been run.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - A read of a parked word during its landing pulse shared data-line charge onto the parked low line at sf.
      - breaks function
      - A read of a parked word is a held read with no pulse, and a read that needs a pulse selects only its own unparked column.
-     - pattern (a read of a parked word, and its read-back from the cells), met at all five corners in the whole signoff run on the schematic
+     - pattern. The 40-cycle pattern of the whole signoff run on the schematic held a read of a parked word and its read-back from the cells, but no read that lands parked words and senses an unparked column, no READY-low read at park age 3 and no rewrite of a parked word (T6). The pattern now reaches all three (see T6) and passed in the tt pattern run with 0 bit errors in 34 words. Open at the other corners.
    * - R6
      - A slow or stopped clock strands held reads, because ages count edges.
      - loses data
@@ -51,7 +51,7 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - CI time was understated, and a whole-macro trim sweep ran past the time-out.
      - breaks the CI time limit
      - Each bench is timed at tt and ff before the next is added; the trim search uses a short read bench.
-     - the note Bench times in doc/, measured at tt and ff. The pattern was cut from 44 to 40 cycles and runs 306 s at tt against 300 s, and hold runs 93 s against 60 s because it simulates the whole macro. Both overruns are written down there
+     - the note Bench times in doc/, measured at tt and ff. The pattern was cut from 44 to 40 cycles and runs 306 s at tt against 300 s, and hold runs 93 s against 60 s because it simulates the whole macro. Both overruns are written down there. The pattern now has 57 cycles to reach every line of the operations table (T6) and took 475 s in the tt pattern run, over the 300 s budget, and the bench times do not list that run yet
    * - R9
      - A held read cost about twice the planned energy.
      - eats the read_energy_ratio margin
@@ -85,10 +85,115 @@ The plan was reviewed twice before circuit work, by reading it against the speci
    * - S5
      - Three held reads of one word each share data-line charge with its low bitline.
      - eats the burst_hold margin
-     - The hold bench reads words 0, 1, 2, 3 and words 0, 1, 1, 1, and reports the smaller fourth-read differential.
-     - hold (dv4_mv), met at all five corners in the whole signoff run on the schematic. Words 0, 1, 1, 1 give the smaller figure (250 mV at sf)
+     - Replaced by T2 and T18. A sensed column is no longer held and a read of the word on DOUT is a DOUT hit, so 0, 1, 1, 1 is one held read and two DOUT hits. The hold bench reads only 0, 1, 2, 3, and the pattern holds 0, 1, 1, 1.
+     - hold (dv4_mv) and the pattern, open on the present circuit. The earlier bench with both sequences passed at all five corners on the schematic, with 250 mV at sf from 0, 1, 1, 1.
    * - S6
      - An access with BURST_EN low while words are parked matched two conflicting rows of the operations table.
      - loses data
      - Parked words always land before any precharge; the access waits one cycle behind READY.
      - pattern (a write with BURST_EN low behind an open burst), met at all five corners in the whole signoff run on the schematic
+   * - T1
+     - A random read at tt: PCB is released at 1.19 ns, the word line is on from 1.16 to 2.65 ns and SAE fires at 2.05 ns with about 1.8 V on the pair, so every pulse swings one line of all sixteen pairs fully (about 1.1 pJ of 5.1 pJ a cycle).
+     - misses average_power
+     - Partial-swing reads: a read pulse that lands no parked word closes its word line soon after SAE, by a replica column or a weaker cell.
+     - power (avg_uw) and energy at tt, and the pattern's smallest differential at SAE (sae_margin_mv) at every corner. In the tt pattern run the random reads had 294 to 365 mV on the data lines at SAE and the held reads after them 302 to 344 mV. Held reads after a write or landing pulse, which keeps the write end, had 1.2 to 1.9 V. The power and energy runs are open.
+   * - T2
+     - Words 0, 1, 1, 1 at 300 mV: every sensing keeps about 0.54 of the pair, so the third read of word 1 has about 55 mV against 120 mV.
+     - breaks burst_hold
+     - A sensed column is no longer held, and a read of the word on DOUT is served from DOUT with no pulse and no SAE.
+     - hold (0, 1, 2, 3) at every corner and the pattern's DOUT hits (two after a held read, then the words after them). The controller reference test (tests/test_controller_reference.py) shows the RTL taking both rules on every bench's steps. The runs are open.
+   * - T3
+     - At tt WLEN rises at 1.16 ns and PCB releases at 1.19 ns, so the word line opens against the precharge.
+     - eats the read swing
+     - PCB is above VDD - 0.1 V before any word line passes 0.2 VDD.
+     - access (pcb_to_wl_ps, the smallest gap over the random reads) at every corner, with its known-answer tests in make test-measures, which pass. The project's own row and the runs are open.
+   * - T4
+     - The delay chain's CMOS stages follow PMOS as well as NMOS, while the read current is NMOS alone, so SAE fires early at sf once reads are partial-swing.
+     - breaks function at sf
+     - The read path of the chain follows NMOS current, or a replica column ends the read.
+     - pattern (sae_margin_mv) at sf and the crossings at sf, -40 C. Open, not run on the revised circuit.
+   * - T5
+     - DIN reaches a dlxtn latch two buffers after CLK, so its hold time is about 0.2 ns at tt and 0.4 ns at ss by estimate. Inputs move 2 ns after the edge and the d_cosim delay is 1.5 ns, so no bench sees a controller that changes its outputs 0.2 ns after the edge.
+     - misses a failure
+     - Setup and hold are measured at ss and ff and given in the port table, and the pattern runs once at ff with the flow's fastest controller output delay.
+     - that pattern run at ff and the flow's hold slack. Open, later work with the controller's flow.
+   * - T6
+     - The 40-step pattern, replayed through the controller, had no landing read of an unparked column, no READY-low read of a parked word at park age 3, no rewrite of a parked word (a controller that never drops HOLD gave identical outputs), no LAST-high commit before park age 3, and no read-back of the unparked words of landed rows. R5 claimed the first.
+     - misses a failure
+     - The pattern (57 cycles, 34 checked words) adds these cases, and R5 is corrected.
+     - tests/test_pattern_coverage.py finds every line of the operations table and each listed case in the pattern's steps, and tests/test_controller_reference.py shows that an RTL copy that keeps HOLD through a rewrite differs from the reference in the pattern's rewrite cycle. Both pass in make test-measures. The pattern passed in the tt pattern run (0 bit errors, 0 READY errors, 34 words) and is open at the other corners.
+   * - T7
+     - Stalls were typed into the stimulus, the expected file skipped them and nothing read READY, so a READY stuck at 1 passed every bench. The pin had no load.
+     - misses a failure
+     - READY is loaded like DOUT (10 fF and a host register), saved, and its level for every cycle is in the expected file. The pattern check counts each mismatch as an error (ready_errors, included in bit_errors).
+     - pattern at every corner, and the pattern check's tests of READY stuck at 1, one cycle late and high in a stall, which pass. READY matched all 57 cycles in the tt pattern run. Open at the other corners.
+   * - T8
+     - A checker that sampled the data lines at the end of the cycle instead of at SAE passed all twelve tests and overstated the margin by 257 mV on a tt run. The .meas blocks and the offset bisection had no tests, and measured cycle numbers were typed apart from the step lists.
+     - misses a failure
+     - The pattern check's tests use data lines that reach their value at SAE and move on after it, DOUT that switches inside the cycle and READY that switches between edges. Every .meas block and the offset bisection run on small ngspice decks with known answers, unequal worsts in both orders and a missing node. Measured cycles come from the step lists.
+     - make test-measures, which passes in under a minute.
+   * - T9
+     - At ff the array supply gives 0.154 uA, and the bitlines feed 0.012 uA more into the cells through the keepers.
+     - understates standby_leakage
+     - The leakage bench senses the bitline current into the array and adds it.
+     - leakage (array_ua) at ff. Open, not run on the revised circuit.
+   * - T10
+     - On every random read, at every corner, SEL falls 0.12 to 0.44 ns after SAE passes mid-supply. At sf the held high line dipped from 1.58 to 1.44 V.
+     - eats the burst_hold margin
+     - SEL is below 0.2 VDD before SAE passes 0.5 VDD, on random and held reads.
+     - access (sel_to_sae_ps on random reads) and hold (sel_to_sae_ps on held reads) at every corner, with their known-answer tests in make test-measures, which pass. The project's own row and the runs are open.
+   * - T11
+     - After the edge that follows a read, DL reaches 2.12 V at tt and 1.98 V at sf on 1.62 V. The cause is not traced.
+     - overstresses the data lines
+     - The cause is found and removed. No data line or bitline goes more than 100 mV above VDD.
+     - pattern (overshoot_mv, the highest data line or bitline over the run) at every corner, with its tests in make test-measures, which pass. Not met: the data lines reached 2.00 V on 1.80 V (overshoot_mv 202) in the tt pattern run. The project's own row is open.
+   * - T12
+     - At sf, in the read after a write, SEL opened with DL at 1.40 V and DLB at 1.51 V, 110 mV the wrong way.
+     - eats the read margin
+     - The data lines are within 10 mV of each other before SEL opens, also after a write.
+     - pattern (dl_equalise_mv, the largest data-line difference as SEL rises through 0.2 VDD on a sensed read) at sf, with its tests in make test-measures, which pass. Not met at tt: 24.4 mV on the held read just after a landing, in the tt pattern run. The project's own row and the run at sf are open.
+   * - T13
+     - RST_N low from time zero with no clock edge: HOLD reads xxxx until the first rising edge, while the other outputs take their reset values.
+     - unknown output
+     - HOLD is gated with RST_N.
+     - the Icarus reset test of the controller. Open, later work with the controller's logic.
+   * - T14
+     - A reset in the middle of an open burst loses the parked words without landing them, and nothing says so.
+     - loses data
+     - The port table and the datasheet state that a reset discards parked words.
+     - the controller bench's reset case. Open, later work with the logic and the datasheet.
+   * - T15
+     - A whole-macro run holds about 2.6 GB. A whole sign-off with eight runs side by side peaked at 20.7 GB of 24 GB, and with one more job on the machine a run was killed for memory.
+     - breaks CI
+     - make signoff chooses the number of parallel runs from the cores and the available memory at 3 GB a run and prints it, and each bench's peak memory is recorded.
+     - the CI log and the bench times. Open, the peak memory of each bench is not recorded yet.
+   * - T16
+     - A 0.42/0.25 pass gate gives about 75 uA at tt, so a word line that closes at the SAE tap still swings 1.8 V. 300 mV needs about 12 uA or a pulse of about 80 ps, and such a pulse cannot land parked words (write word 0 of row 5 with LAST low, read word 2: the pulse clears the parked state and the cells keep old data).
+     - breaks function
+     - A replica column, or a cell weakened together with its pull-up. Every pulse that lands parked words keeps the write end.
+     - burst_write and the pattern's landing read (a read of an unparked word of the parked row), at every corner. Open, not run on the revised circuit.
+   * - T17
+     - The first circuit's split leaves about 1.07 pJ unchanged and PCB at 0.48 pJ, so the budget cannot reach 2.1 pJ. A held read near 1.0 pJ against a 1.8 pJ random read gives a burst ratio of 0.66.
+     - breaks read_energy_ratio
+     - The budget is set from the measured split, and E_held / E_random is kept at 0.4 or less through every change.
+     - energy at tt, which prints e_random_pj, e_held_pj, e_burst_pj and burst_ratio, with its known-answer tests in make test-measures, which pass. The run is open.
+   * - T18
+     - Under the new rules words 0, 1, 1, 1 are one held read and two DOUT hits, so the hold bench's fourth access fires no SAE.
+     - measures the wrong case for burst_hold
+     - The hold row's figure comes from the 0, 1, 2, 3 burst only, and 0, 1, 1, 1 moves to the pattern.
+     - hold (dv4_mv) at every corner. A test in make test-measures checks that dv4_mv is taken on word 3 of a 0, 1, 2, 3 burst of held reads. The runs are open.
+   * - T19
+     - The fourth word keeps the random read's SAE differential less decay, so a code that gives 80 to 119 mV at SAE passed the plan's 80 mV trim test and fails the 120 mV row.
+     - accepts codes that fail burst_hold
+     - A code passes at tt when a four-word burst reads with no error and keeps at least 150 mV on the fourth word, and a random read keeps at least 150 mV at SAE at every corner.
+     - the trim bench and the hold row. Open, later work with the production trim target.
+   * - T20
+     - In the plan's text a cycle with BURST_EN low did not clear the read age, so a read after a 10 us stop at ff read a decayed pair. The controller already cleared the row.
+     - loses data
+     - A cycle with BURST_EN low lands any parked words and ends with no open row and no held or parked column.
+     - the controller bench's clock-stop case, and burst_stop (a burst read, one cycle with BURST_EN low, CLK stopped for 100 us and a read of the same row) at ff, 125 C, outside CI. Both are open.
+   * - T21
+     - Read row 5 word 3, write words 0, 1 and 2 of row 5 with LAST low, read word 3 again (a DOUT hit) and idle. The landing meets word 3's pairs four cycles after they were precharged and can write them into the cells.
+     - loses data
+     - A DOUT hit does not stop the park age. At park age 3 the landing fires in the DOUT-hit cycle with READY high. BURST_EN low, a reset or a write to the word clears the DOUT hit.
+     - pattern (this sequence on row 5, then the row read back) at every corner, and the controller reference test over the pattern and 1800 random accesses, which passes. The pattern passed in the tt pattern run and is open at the other corners.

@@ -29,10 +29,14 @@ module noaburst_ctrl (
     logic [2:0] read_age;
     logic [1:0] park_age;
 
+    // word on DOUT
+    logic       dout_valid;
+    logic [5:0] dout_addr;
+
     // access terms
     logic [3:0] row_in;
     logic [1:0] col_in;
-    logic       same, any, pc, hc, age3, commit;
+    logic       same, any, pc, hc, age3, commit, hit;
 
     assign row_in = addr[5:2];
     assign col_in = addr[1:0];
@@ -42,6 +46,7 @@ module noaburst_ctrl (
     assign hc     = held[col_in] && read_age <= 3'd3;
     assign age3   = park_age == 2'd3;
     assign commit = !burst_en || last || (any && age3);
+    assign hit    = burst_en && en && !we && dout_valid && dout_addr == addr;
 
     // decision for the coming edge, first match wins
     always_comb begin
@@ -60,6 +65,12 @@ module noaburst_ctrl (
             col   = 2'd0;
         end else if (!en) begin
             if (any) begin
+                wl  = 1'b1;
+                row = open_row;
+            end
+        end else if (hit) begin
+            // DOUT already holds the word, but the park age runs on.
+            if (any && age3) begin
                 wl  = 1'b1;
                 row = open_row;
             end
@@ -107,9 +118,10 @@ module noaburst_ctrl (
     end
 
     // keeper hold, dropped for the rewrite of a parked word
+    // The reset gates it because the parked bits are unknown until the first edge after power-up.
     always_comb begin
         for (int w = 0; w < 4; w++)
-            hold[w] = parked[w] && !(en && we && ready && col_in == w);
+            hold[w] = rst_n && parked[w] && !(en && we && ready && col_in == w);
     end
 
     // carry out the decision at the edge
@@ -128,9 +140,10 @@ module noaburst_ctrl (
             read_age   <= 3'd4;
             park_age   <= 2'd0;
         end else if (wl) begin
+            // A read pulse senses its own column, which is then no longer held.
             open_valid <= 1'b1;
             open_row   <= row;
-            held       <= 4'b1111;
+            held       <= rd ? ~(4'b0001 << col) : 4'b1111;
             parked     <= 4'd0;
             read_age   <= 3'd1;
             park_age   <= 2'd0;
@@ -147,8 +160,24 @@ module noaburst_ctrl (
                 if (read_age != 3'd4) read_age <= read_age + 3'd1;
             end
         end else begin
+            if (hrd) held[col] <= 1'b0;
             if (read_age != 3'd4) read_age <= read_age + 3'd1;
             if (any && park_age != 2'd3) park_age <= park_age + 2'd1;
+        end
+    end
+
+    // track the word on DOUT
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dout_valid <= 1'b0;
+            dout_addr  <= 6'd0;
+        end else if (!burst_en) begin
+            dout_valid <= 1'b0;
+        end else if (en && !we && ready) begin
+            dout_valid <= 1'b1;
+            dout_addr  <= addr;
+        end else if (en && we && addr == dout_addr) begin
+            dout_valid <= 1'b0;
         end
     end
 

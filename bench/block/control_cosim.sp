@@ -14,10 +14,10 @@ xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 * host inputs, changed 2 ns after each rising edge
 * 1 random read r5 c1, 2 held read r5 c2, 3 first park r9 c0, 4 park r9 c1, 5 park r9 c2,
 * 6 commit r9 c3 with LAST, 7 idle, 8 first park r3 c2, 9 read r12 c1 (stalls), 10 the same read,
-* 11 first park r6 c1, 12 idle
+* 11 first park r6 c1, 12 idle, 13 read r12 c1 again (a DOUT hit)
 vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 vburst burst_src 0 {vdd}
-ven en_src 0 pwl(0 0 7n 0 7.1n {vdd} 67n {vdd} 67.1n 0 77n 0 77.1n {vdd} 117n {vdd} 117.1n 0)
+ven en_src 0 pwl(0 0 7n 0 7.1n {vdd} 67n {vdd} 67.1n 0 77n 0 77.1n {vdd} 117n {vdd} 117.1n 0 127n 0 127.1n {vdd})
 vwe we_src 0 pwl(0 0 27n 0 27.1n {vdd} 67n {vdd} 67.1n 0 77n 0 77.1n {vdd} 87n {vdd} 87.1n 0
 + 107n 0 107.1n {vdd} 117n {vdd} 117.1n 0)
 vlast last_src 0 pwl(0 0 57n 0 57.1n {vdd} 67n {vdd} 67.1n 0)
@@ -25,9 +25,9 @@ va0 a0_src 0 pwl(0 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 37n 0 37.1n {vdd} 47n {vd
 + 57n 0 57.1n {vdd} 77n {vdd} 77.1n 0 87n 0 87.1n {vdd})
 va1 a1_src 0 pwl(0 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0 47n 0 47.1n {vdd} 87n {vdd} 87.1n 0)
 va2 a2_src 0 pwl(0 0 7n 0 7.1n {vdd} 87n {vdd} 87.1n 0)
-va3 a3_src 0 pwl(0 0 77n 0 77.1n {vdd} 87n {vdd} 87.1n 0 107n 0 107.1n {vdd})
+va3 a3_src 0 pwl(0 0 77n 0 77.1n {vdd} 87n {vdd} 87.1n 0 107n 0 107.1n {vdd} 127n {vdd} 127.1n 0)
 va4 a4_src 0 pwl(0 0 7n 0 7.1n {vdd} 27n {vdd} 27.1n 0 87n 0 87.1n {vdd})
-va5 a5_src 0 pwl(0 0 27n 0 27.1n {vdd} 77n {vdd} 77.1n 0 87n 0 87.1n {vdd} 107n {vdd} 107.1n 0)
+va5 a5_src 0 pwl(0 0 27n 0 27.1n {vdd} 77n {vdd} 77.1n 0 87n 0 87.1n {vdd} 107n {vdd} 107.1n 0 127n 0 127.1n {vdd})
 vdin0 din0_src 0 pwl(0 0 27n 0 27.1n {vdd} 37n {vdd} 37.1n 0 47n 0 47.1n {vdd} 57n {vdd} 57.1n 0
 + 77n 0 77.1n {vdd} 107n {vdd} 107.1n 0)
 vdin1 din1_src 0 pwl(0 0 37n 0 37.1n {vdd} 57n {vdd} 57.1n 0 77n 0 77.1n {vdd} 107n {vdd} 107.1n 0)
@@ -59,7 +59,7 @@ xcontrol clk rst_n en we last burst_en a0 a1 a2 a3 a4 a5 ready c_pre c_wl c_rd c
 * trim code 3, near the middle of the range
 xtiming clk trim_high trim_high trim_low c_pre c_wl c_rd c_hrd c_wr c_col0 c_col1 c_row0 c_row1 c_row2 c_row3
 + c_hold0 c_hold1 c_hold2 c_hold3 din0 din1 din2 din3 pcb dleqb sel0 sel1 sel2 sel3 sae wde
-+ keepb0 keepb1 keepb2 keepb3 hold0 hold1 hold2 hold3 ra0 ra1 ra2 ra3 wlen d0 d1 d2 d3 vdd 0 timing
++ keepb0 keepb1 keepb2 keepb3 hold0 hold1 hold2 hold3 ra0 ra1 ra2 ra3 wlen d0 d1 d2 d3 vdd vdd vdd vdd 0 timing
 
 * READY into the host's register
 xhost clk ready 0 0 vdd vdd ready_q sky130_fd_sc_hd__dfxtp_1
@@ -172,7 +172,7 @@ save v(vdd) v(clk) v(ready) v(pcb) v(dleqb) v(wlen) v(wde) v(sae) v(sel0) v(sel1
 + v(keepb0) v(keepb1) v(keepb2) v(keepb3) v(hold0) v(hold1) v(hold2) v(hold3) v(d0) v(d1) v(d2) v(d3)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12)
 + v(wl13) v(wl14) v(wl15)
-tran 20p 136n
+tran 20p 146n
 let half = v(vdd)[0]/2
 
 * pulse times of the random read (edge at 15 ns), held read (25 ns) and first park (35 ns)
@@ -214,17 +214,17 @@ linearize v(vdd) v(ready) v(pcb) v(dleqb) v(wlen) v(wde) v(sae) v(sel0) v(sel1) 
 + v(wl13) v(wl14) v(wl15)
 let half = v(vdd)[0]/2
 
-* expected decisions of cycles 1 to 12, with column 4 and row 16 for none
-compose want_pcb values 1 0 1 0 0 0 0 1 0 1 1 0
-compose want_dleqb values 1 1 0 0 0 0 0 0 0 1 0 0
-compose want_wlen values 1 0 0 0 0 1 0 0 1 1 0 1
-compose want_wde values 0 0 1 1 1 1 0 1 0 0 1 0
-compose want_sae values 1 1 0 0 0 0 0 0 0 1 0 0
-compose want_sel values 1 2 0 1 2 3 4 2 4 1 1 4
-compose want_row values 5 16 16 16 16 9 16 16 3 12 16 6
-compose want_ready values 1 1 1 1 1 1 1 1 0 1 1 1
-compose want_hold values 0 0 0 1 3 7 0 0 4 0 0 2
-compose want_d values 0 0 5 10 3 12 12 15 15 15 0 0
+* expected decisions of cycles 1 to 13, with column 4 and row 16 for none
+compose want_pcb values 1 0 1 0 0 0 0 1 0 1 1 0 0
+compose want_dleqb values 1 1 0 0 0 0 0 0 0 1 0 0 0
+compose want_wlen values 1 0 0 0 0 1 0 0 1 1 0 1 0
+compose want_wde values 0 0 1 1 1 1 0 1 0 0 1 0 0
+compose want_sae values 1 1 0 0 0 0 0 0 0 1 0 0 0
+compose want_sel values 1 2 0 1 2 3 4 2 4 1 1 4 4
+compose want_row values 5 16 16 16 16 9 16 16 3 12 16 6 16
+compose want_ready values 1 1 1 1 1 1 1 1 0 1 1 1 1
+compose want_hold values 0 0 0 1 3 7 0 0 4 0 0 2 0
+compose want_d values 0 0 5 10 3 12 12 15 15 15 0 0 0
 
 * Check each cycle's high phase, and that the low phase is quiet from 0.8 ns after the fall of CLK.
 * The gap allows for the gates between CLK and the end of SAE, which sae_end_ns gives.
@@ -232,7 +232,7 @@ let mismatches = 0
 let checks = 0
 let low_phase_pulses = 0
 let cycle = 1
-while cycle le 12
+while cycle le 13
   let first = 250 + 500*cycle
   let edge = first + 290
   let last = first + 500

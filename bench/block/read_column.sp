@@ -48,7 +48,7 @@ xbtrim1 trim1_src 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 xbtrim2 trim2_src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 
 * delay chain and the gates that the timing block puts around it
-xchain start trim0 trim1 trim2 saetap wloff vdd 0 delaychain
+xchain start start trim0 trim1 trim2 saetap wloff vdd 0 delaychain
 xwlen wloff start row5 0 0 vdd vdd wlen sky130_fd_sc_hd__and3b_2
 xrdany rd0 rd1 0 0 vdd vdd rdany sky130_fd_sc_hd__or2_1
 xselrd0 saetap start rd0 0 0 vdd vdd selrd0 sky130_fd_sc_hd__and3b_1

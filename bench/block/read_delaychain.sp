@@ -15,7 +15,7 @@ xbtrim0 trim0_src 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xbtrim1 trim1_src 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 xbtrim2 trim2_src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 
-xchain start trim0 trim1 trim2 sae wloff vdd 0 delaychain
+xchain start start trim0 trim1 trim2 sae wloff vdd 0 delaychain
 
 * loads: the timing block's gates on each output
 xsaesel sae 0 0 0 0 vdd vdd saesel_out sky130_fd_sc_hd__and3b_1

@@ -18,7 +18,7 @@ xbrow5 row5_src 0 0 vdd vdd row5 sky130_fd_sc_hd__buf_2
 xbtrim trim_src 0 0 vdd vdd trim sky130_fd_sc_hd__buf_2
 
 * word line and write drive from START to WLOFF, as in the timing block
-xchain start trim trim trim saetap wloff vdd 0 delaychain
+xchain start start trim trim trim saetap wloff vdd 0 delaychain
 xwlen wloff start row5 0 0 vdd vdd wlen sky130_fd_sc_hd__and3b_2
 xwde wloff start vdd 0 0 vdd vdd wde_int sky130_fd_sc_hd__and3b_2
 xwdebuf wde_int 0 0 vdd vdd wde sky130_fd_sc_hd__buf_4

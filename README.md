@@ -1,6 +1,6 @@
 # noaburst
 
-noaburst is a 1 kbit 6T SRAM hard macro on SKY130 for the sample buffers of a radio baseband. It has 16 rows by 16 columns with 4:1 column interleaving and 4-bit words, runs at 100 MHz from 1.62 to 1.98 V and from -40 to 125 C, and is built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells. When a run of accesses stays within one row, the macro fires the word line and precharge once and reads the following words from the bitlines, which still hold the row. A burst write parks its words on their bitlines and lands the whole row with one word-line pulse. Random accesses work unchanged.
+noaburst is a 256-bit 6T SRAM hard macro on SKY130 for the sample buffers of a radio baseband. It has 16 rows by 16 columns with 4:1 column interleaving and 4-bit words, runs at 100 MHz from 1.62 to 1.98 V and from -40 to 125 C, and is built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells. When a run of accesses stays within one row, the macro fires the word line and precharge once and reads the following words from the bitlines, which still hold the row. A burst write parks its words on their bitlines and lands the whole row with one word-line pulse. Random accesses work unchanged.
 
 ## Block diagram
 
@@ -80,9 +80,9 @@ Inputs change 2 ns after the rising edge of CLK in every bench. The macro decode
 
 ## Using the macro
 
-A read of the row that was last pulsed, within three cycles of that pulse, is served from the bitlines (a held read). Writes with LAST low park their words on the bitlines, and the row lands with one word-line pulse at the first idle cycle, at a write with LAST high, or at the third cycle after the first parked word. An access to another row while words are parked, or an access with BURST_EN low while words are parked, gets READY low: the macro lands the parked words in that cycle, and you must present the same access again at the next edge. Before you stop CLK, hold BURST_EN low for one cycle, which lands any parked words and closes the row. BURST_EN high assumes that CLK runs at 100 MHz.
+A read of the row that was last pulsed, within three cycles of that pulse, is served from the bitlines (a held read). Each column is sensed once, so a second read of a sensed column takes a pulse, and a read of the word that DOUT already holds (same address, BURST_EN high, no write to it since) is served from DOUT with no analog action. Writes with LAST low park their words on the bitlines, and the row lands with one word-line pulse at the first idle cycle, at a write with LAST high, or at the third cycle after the first parked word. An access to another row while words are parked, or an access with BURST_EN low while words are parked, gets READY low: the macro lands the parked words in that cycle, and you must present the same access again at the next edge. Before you stop CLK, hold BURST_EN low for one cycle, which lands any parked words and closes the row. BURST_EN high assumes that CLK runs at 100 MHz.
 
-The trim code is set by the committed file bench/trim_code.sp (code 3), chosen at tt. The production trim search is not built yet.
+The trim code is set by the committed file bench/trim_code.sp (code 2), chosen at tt from the hold and pattern runs. The production trim search is not built yet.
 
 The circuit design, the cycle and the operations table are in noaburst circuit design, the review table in Design review, and the design failures met on the way in short notes, all under doc/.
 

@@ -68,34 +68,47 @@ At L = 0.25 um every PMOS on a low line together leaks well under 1 nA, far insi
 
 ## Cycle
 
-The controller decides the next access while CLK is low, from the inputs and its registered state. Latches of sky130_fd_sc_hd (dlxtn, transparent while CLK is low) hold the decisions through the high phase. Every analog action is a pulse that the timing block starts from the rising edge of CLK and gates with the latched levels. Every pulse ends by the fall of CLK, except SAE, whose last gate takes CLK and so ends one gate after it (0.23 to 0.44 ns).
+The controller decides the next access while CLK is low, from the inputs and its registered state. Latches of sky130_fd_sc_hd (dlxtn, transparent while CLK is low) hold the decisions through the high phase. The write data flops take the clock only in write cycles, through a dlclkp clock gate whose enable is the write decision. The row and HOLD latches stay ungated, because a gated flop changes after the edge, too late for the row decode, and a HOLD level must never glitch. Every analog action is a pulse that the timing block starts from the rising edge of CLK and gates with the latched levels. Every pulse ends by the fall of CLK, except SAE, which ends with the delay chain's reset.
 
 | Pulse | Active | When |
 | --- | --- | --- |
-| PCB | low | precharge, from the edge for the precharge time, when PRE |
-| DLEQB | low | data-line equalise, the same window, for every read and write |
-| START | high | from the end of the precharge window to the fall of CLK, when WL or WR |
-| WLEN | high | START until WLOFF, when WL |
+| PCB | low | precharge, from the edge for the precharge window, when PRE |
+| DLEQB | low | data-line equalise, through the whole low phase and the precharge window, released for a read; in a write, on again as soon as WDE falls |
+| START | high | from the end of the precharge window (the far end of the PCB line) to the fall of CLK, when WL or WR |
+| STARTW | high | START, except for a read pulse that lands no parked word |
+| WLEN | high | a read that lands nothing: START until the SAE tap; every other pulse: START until WLOFF |
 | WDE | high | START until WLOFF, when WR |
-| SEL[w] | high | random read: START until SAE; held read: end of the equalise window until SAE; write: with WDE. Only for the addressed column w. |
-| SAE | high | random read: the delay chain's trimmed tap; held read: a short fixed delay after the equalise window. Two buffers hold it back until SEL has dropped, so the latch's kickback stays off the bitline. |
+| SEL[w] | high | random read: START and the far end of DLEQB until 0.15 ns past the SAE tap; held read: the far end of DLEQB for about 0.4 ns; write: with WDE. Only the addressed column w. |
+| SAE | high | random read: the SAE tap; held read: the end of the held select window. It fires only once all four SEL lines read low at their far ends. |
 | KEEPB[w] | high (keeper off) | during PCB, and during WDE on the driven column |
 | HOLD[w] | high | latched level: word w is parked |
 
+The delay chain has eight tap stages and three write-end stages. Each stage is a NAND whose pull-down stack copies the bitcell's read path (a long NMOS over a pull-down), so the SAE tap follows NMOS current over the corners. TRIM selects the tap for SAE. The write-end stages take STARTW, so a read that lands nothing runs the chain only through its taps. WLOFF comes from the last stage and sits about 1.7 ns after START at tt (2.4 ns at ss), which is more than half again the slowest write of the block runs.
+
+A read that lands nothing closes its word line at the SAE tap, so the unselected pairs stop near the swing of the selected pair. The bitcell reads at about 33 uA at tt, so at trim code 2 a random read leaves about 0.3 V on the selected pair at SAE and about 0.5 V on the others. Every write and every pulse that lands parked words keeps the word line to WLOFF.
+
 ## Operations
 
-Each column of the open row is precharged, held (a read copy) or parked (a written word at full rail, not yet in the cells). The controller keeps the open row, the held and parked columns, a read age (cycles since the last word-line pulse, saturating at 4) and a park age (cycles since the first parked word, saturating at 3). A column's read copy is valid while the read age is 3 or less.
+Each column of the open row is precharged, held (a read copy on its bitlines that has not been sensed yet) or parked (a written word at full rail, not yet in the cells). The controller keeps the open row, the held and parked columns, a read age (cycles since the last word-line pulse, saturating at 4), a park age (cycles since the first parked word, saturating at 3) and the address of the word on DOUT. The first line of the table that matches an access decides it. BURST_EN is high unless the line says otherwise.
 
-| Access | Precharge | Word line | Column path |
-| --- | --- | --- | --- |
-| Read, same row, column parked, or held with read age 3 or less (park age under 3, or column not parked) | no | none | held read |
-| Read, same row, words parked, otherwise | no | one pulse on the open row: lands the parked words and reads the addressed, unparked column | sense during the pulse |
-| Read, nothing parked, otherwise | yes | one pulse | sense during the pulse |
-| Write, LAST low, nothing parked, BURST_EN high | yes | none | drive, then the column is parked and the row is open |
-| Write, LAST low, same row, words parked, park age under 3 | no | none | drive, then the column is parked |
-| Write, same row, words parked, LAST high or park age 3 | no | one pulse on the open row | drive during the pulse |
-| Write, nothing parked, LAST high or BURST_EN low | yes | one pulse | drive during the pulse |
-| Idle, words parked | no | one pulse on the open row (landing) | none |
-| Any access to another row, or with BURST_EN low, while words are parked; a read of a parked word at park age 3 | no | one pulse on the open row (landing); READY low | none; the access follows at the next edge |
+| Access | Precharge | Word line | Column path | READY |
+| --- | --- | --- | --- | --- |
+| Read of the word on DOUT (DOUT hit) | no | none, or the landing pulse on the open row when words are parked at park age 3 | none | 1 |
+| Access to another row, or with BURST_EN low, while words are parked | no | landing pulse on the open row | none, the access follows at the next edge | 0 |
+| Read of a parked word at park age 3 | no | landing pulse on the open row | none, the read follows at the next edge | 0 |
+| Read of a parked word, park age under 3 | no | none | held read | 1 |
+| Read of an unparked word of the parked row | no | one pulse on the open row, which lands the parked words and reads the addressed column | sense during the pulse | 1 |
+| Read of the open row, nothing parked, column held, read age 3 or less | no | none | held read | 1 |
+| Any other read, including one with BURST_EN low | yes | one pulse | sense during the pulse | 1 |
+| Write, LAST low, nothing parked | yes | none | drive, then the column is parked and the row is open | 1 |
+| Write to the parked row, LAST low, park age under 3 | no | none | drive, then the column is parked | 1 |
+| Write to the parked row, LAST high or park age 3 | no | one pulse on the open row | drive during the pulse | 1 |
+| Write, nothing parked, LAST high or BURST_EN low | yes | one pulse | drive during the pulse | 1 |
+| Idle, words parked (also with BURST_EN low) | no | landing pulse on the open row | none | 1 |
+| Idle, nothing parked | no | none | none | 1 |
 
-Every word-line pulse makes all columns of its row held, clears the parked state, and sets the read age to 1 for the next access. The first parked word precharges the row and sets the park age to 1 for the next access, so a four-word burst written in consecutive cycles lands at its fourth word. A cycle with BURST_EN low ends with no open row, no held and no parked columns. A rewrite of a parked word drops that column's HOLD for its drive.
+A word-line pulse makes every column of its row held and clears the parked state, except that the column a read pulse senses is not held afterwards. A held read also clears its own column, so each column is sensed once. A later read of it needs a pulse, because every sensing shares part of the pair's differential with the data lines. The read age is 1 for the access after a pulse. The first parked word precharges the row and sets the park age to 1 for the next access, so a four-word burst written in consecutive cycles lands at its fourth word.
+
+The word on DOUT is that of the last read with READY high. A write to that word, a cycle with BURST_EN low or a reset forgets it, so the first read after a clock stop is never a DOUT hit. A DOUT hit fires no SAE and leaves DOUT as it is. It never waits, even for a row other than the parked one, and it does not stop the park age. A landing that falls due in a DOUT-hit cycle fires in that cycle, to avoid floating pairs older than three cycles.
+
+A rewrite of a parked word drops that column's HOLD for its drive. HOLD is gated with RST_N, so it is low while RST_N is low from power-up, and a reset discards parked words without landing them. A cycle with BURST_EN low ends with no open row and no held or parked column.
