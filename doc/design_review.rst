@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, by reading it against the specification with kit data for numbers. Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it with its status. Findings R1 to R10 come from the first review and S1 to S6 from the second. Findings T1 to T21 come from a third review, which read the first circuit's netlists and waveforms at trim code 3 and then the revised energy plan. A status of open means that the covering test or run is named but has not passed on the present circuit. The tt pattern run named in rows R5, R8 and T1 to T21 is one run of ``signoff sim signoff/noaburst.toml pattern --corner tt`` on the schematic, made while the revised circuit was still changing. No other corner of the revised circuit has been run.
+The plan was reviewed twice before circuit work, by reading it against the specification with kit data for numbers. Each finding below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it with its status. Findings R1 to R10 come from the first review and S1 to S6 from the second. Findings T1 to T21 come from a third review, which read the first circuit's netlists and waveforms at trim code 3 and then the revised energy plan. A status of open means that the covering test or run is named but has not passed on the present circuit. Unless a row names another run, the figures of rows T1 to T21 come from one whole ``signoff run signoff/noaburst.toml`` on the schematic netlists of the revised circuit, at trim code 2, and `.ci/run` on a clean clone of the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -96,22 +96,22 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - A random read at tt: PCB is released at 1.19 ns, the word line is on from 1.16 to 2.65 ns and SAE fires at 2.05 ns with about 1.8 V on the pair, so every pulse swings one line of all sixteen pairs fully (about 1.1 pJ of 5.1 pJ a cycle).
      - misses average_power
      - Partial-swing reads: a read pulse that lands no parked word closes its word line soon after SAE, by a replica column or a weaker cell.
-     - power (avg_uw) and energy at tt, and the pattern's smallest differential at SAE (sae_margin_mv) at every corner. In the tt pattern run the random reads had 294 to 365 mV on the data lines at SAE and the held reads after them 302 to 344 mV. Held reads after a write or landing pulse, which keeps the write end, had 1.2 to 1.9 V. The power and energy runs are open.
+     - power (avg_uw) and energy at tt, and the pattern's smallest differential at SAE (sae_margin_mv) at every corner. The bitcell was weakened (about 33 uA at tt) and a plain read closes its word line at the SAE tap. The smallest differential at SAE is 160 mV (ff) to 304 mV (tt), above 150 mV at every corner. Power fell from 512 to about 458 uW and stays open after three recorded attempts (doc/notes, Average power over the limit).
    * - T2
      - Words 0, 1, 1, 1 at 300 mV: every sensing keeps about 0.54 of the pair, so the third read of word 1 has about 55 mV against 120 mV.
      - breaks burst_hold
      - A sensed column is no longer held, and a read of the word on DOUT is served from DOUT with no pulse and no SAE.
-     - hold (0, 1, 2, 3) at every corner and the pattern's DOUT hits (two after a held read, then the words after them). The controller reference test (tests/test_controller_reference.py) shows the RTL taking both rules on every bench's steps. The runs are open.
+     - hold (0, 1, 2, 3) at every corner and the pattern's DOUT hits (two after a held read, then the words after them). The controller reference test (tests/test_controller_reference.py) shows the RTL taking both rules on every bench's steps. Met: hold.dv4_mv is 295 to 393 mV over the corners and the pattern reads every word.
    * - T3
      - At tt WLEN rises at 1.16 ns and PCB releases at 1.19 ns, so the word line opens against the precharge.
      - eats the read swing
      - PCB is above VDD - 0.1 V before any word line passes 0.2 VDD.
-     - access (pcb_to_wl_ps, the smallest gap over the random reads) at every corner, with its known-answer tests in make test-measures, which pass. The project's own row and the runs are open.
+     - access (pcb_to_wl_ps, the smallest gap over the random reads) at every corner, held by the project's row precharge_before_word_line (at least 0). START reads the far end of the PCB line. Met: 334 ps (ff) to 778 ps (ss).
    * - T4
      - The delay chain's CMOS stages follow PMOS as well as NMOS, while the read current is NMOS alone, so SAE fires early at sf once reads are partial-swing.
      - breaks function at sf
      - The read path of the chain follows NMOS current, or a replica column ends the read.
-     - pattern (sae_margin_mv) at sf and the crossings at sf, -40 C. Open, not run on the revised circuit.
+     - pattern (sae_margin_mv) at sf and the crossings at sf, -40 C. Each chain stage's pull-down copies the cell's read path with a long NMOS. Met at the corners: 203 mV at sf in the pattern. The delay chain and bitcell were run at the crossings (doc/crossings.md); the whole-macro pattern was not.
    * - T5
      - DIN reaches a dlxtn latch two buffers after CLK, so its hold time is about 0.2 ns at tt and 0.4 ns at ss by estimate. Inputs move 2 ns after the edge and the d_cosim delay is 1.5 ns, so no bench sees a controller that changes its outputs 0.2 ns after the edge.
      - misses a failure
@@ -121,12 +121,12 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - The 40-step pattern, replayed through the controller, had no landing read of an unparked column, no READY-low read of a parked word at park age 3, no rewrite of a parked word (a controller that never drops HOLD gave identical outputs), no LAST-high commit before park age 3, and no read-back of the unparked words of landed rows. R5 claimed the first.
      - misses a failure
      - The pattern (57 cycles, 34 checked words) adds these cases, and R5 is corrected.
-     - tests/test_pattern_coverage.py finds every line of the operations table and each listed case in the pattern's steps, and tests/test_controller_reference.py shows that an RTL copy that keeps HOLD through a rewrite differs from the reference in the pattern's rewrite cycle. Both pass in make test-measures. The pattern passed in the tt pattern run (0 bit errors, 0 READY errors, 34 words) and is open at the other corners.
+     - tests/test_pattern_coverage.py finds every line of the operations table and each listed case in the pattern's steps, and tests/test_controller_reference.py shows that an RTL copy that keeps HOLD through a rewrite differs from the reference in the pattern's rewrite cycle. Both pass in make test-measures. Met: 0 bit errors, 0 READY errors and 34 words at every corner.
    * - T7
      - Stalls were typed into the stimulus, the expected file skipped them and nothing read READY, so a READY stuck at 1 passed every bench. The pin had no load.
      - misses a failure
      - READY is loaded like DOUT (10 fF and a host register), saved, and its level for every cycle is in the expected file. The pattern check counts each mismatch as an error (ready_errors, included in bit_errors).
-     - pattern at every corner, and the pattern check's tests of READY stuck at 1, one cycle late and high in a stall, which pass. READY matched all 57 cycles in the tt pattern run. Open at the other corners.
+     - pattern at every corner, and the pattern check's tests of READY stuck at 1, one cycle late and high in a stall, which pass. Met: READY matched all 57 cycles at every corner.
    * - T8
      - A checker that sampled the data lines at the end of the cycle instead of at SAE passed all twelve tests and overstated the margin by 257 mV on a tt run. The .meas blocks and the offset bisection had no tests, and measured cycle numbers were typed apart from the step lists.
      - misses a failure
@@ -136,22 +136,22 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - At ff the array supply gives 0.154 uA, and the bitlines feed 0.012 uA more into the cells through the keepers.
      - understates standby_leakage
      - The leakage bench senses the bitline current into the array and adds it.
-     - leakage (array_ua) at ff. Open, not run on the revised circuit.
+     - leakage (array_ua) at ff, which now adds the current from the bitlines into the cells, sensed by zero-volt sources. Met: 0.031 uA at ff.
    * - T10
      - On every random read, at every corner, SEL falls 0.12 to 0.44 ns after SAE passes mid-supply. At sf the held high line dipped from 1.58 to 1.44 V.
      - eats the burst_hold margin
      - SEL is below 0.2 VDD before SAE passes 0.5 VDD, on random and held reads.
-     - access (sel_to_sae_ps on random reads) and hold (sel_to_sae_ps on held reads) at every corner, with their known-answer tests in make test-measures, which pass. The project's own row and the runs are open.
+     - access (sel_to_sae_ps on random reads) and hold (sel_to_sae_ps on held reads) at every corner, held by the project's rows select_before_sense_random and select_before_sense_held (at least 0). SAE now fires only once the far ends of all four SEL lines are low. Met: 196 to 471 ps on random reads and 169 to 426 ps on held reads.
    * - T11
      - After the edge that follows a read, DL reaches 2.12 V at tt and 1.98 V at sf on 1.62 V. The cause is not traced.
      - overstresses the data lines
      - The cause is found and removed. No data line or bitline goes more than 100 mV above VDD.
-     - pattern (overshoot_mv, the highest data line or bitline over the run) at every corner, with its tests in make test-measures, which pass. Not met: the data lines reached 2.00 V on 1.80 V (overshoot_mv 202) in the tt pattern run. The project's own row is open.
+     - pattern (overshoot_mv, the highest data line or bitline over the run) at every corner, held by the project's row line_overshoot (at most 100 mV). The cause was the sense amplifier's reset (doc/notes, Data lines kicked above VDD by the sense amplifier's reset), and the precharge release kicked the bitlines too (doc/notes, Bitlines kicked above VDD at the precharge release). Met: 74 to 99 mV, with sf at 98.5 mV the thinnest.
    * - T12
      - At sf, in the read after a write, SEL opened with DL at 1.40 V and DLB at 1.51 V, 110 mV the wrong way.
      - eats the read margin
      - The data lines are within 10 mV of each other before SEL opens, also after a write.
-     - pattern (dl_equalise_mv, the largest data-line difference as SEL rises through 0.2 VDD on a sensed read) at sf, with its tests in make test-measures, which pass. Not met at tt: 24.4 mV on the held read just after a landing, in the tt pattern run. The project's own row and the run at sf are open.
+     - pattern (dl_equalise_mv, the largest data-line difference as SEL first rises through 0.02 VDD on a sensed read) at every corner, held by the project's row data_line_equalise (at most 10 mV). DLEQB now equalises through the whole low phase and comes back on as the write driver lets go. Met: 0.3 to 3.2 mV. Read at 0.05 VDD the figure was 11.7 mV at fs, because hot the NMOS pass gate already shares a full-swing pair's charge there, and at 0.2 VDD it was about 24 mV at tt.
    * - T13
      - RST_N low from time zero with no clock edge: HOLD reads xxxx until the first rising edge, while the other outputs take their reset values.
      - unknown output
@@ -166,22 +166,22 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - A whole-macro run holds about 2.6 GB. A whole sign-off with eight runs side by side peaked at 20.7 GB of 24 GB, and with one more job on the machine a run was killed for memory.
      - breaks CI
      - make signoff chooses the number of parallel runs from the cores and the available memory at 3 GB a run and prints it, and each bench's peak memory is recorded.
-     - the CI log and the bench times. Open, the peak memory of each bench is not recorded yet.
+     - the CI log and the bench times, which give each bench's peak memory (2.64 to 2.66 GB for a whole-macro run). A whole sign-off started by hand at -j 6 beside other runs was killed for memory during this work, which is the case this row guards.
    * - T16
      - A 0.42/0.25 pass gate gives about 75 uA at tt, so a word line that closes at the SAE tap still swings 1.8 V. 300 mV needs about 12 uA or a pulse of about 80 ps, and such a pulse cannot land parked words (write word 0 of row 5 with LAST low, read word 2: the pulse clears the parked state and the cells keep old data).
      - breaks function
      - A replica column, or a cell weakened together with its pull-up. Every pulse that lands parked words keeps the write end.
-     - burst_write and the pattern's landing read (a read of an unparked word of the parked row), at every corner. Open, not run on the revised circuit.
+     - burst_write and the pattern's landing read (a read of an unparked word of the parked row), at every corner. The cell was weakened together with its pull-up and writes in 0.30 to 0.78 ns over the corners and crossings (write_cell block runs). Met: no wrong cell and one pulse at every corner, and the pattern reads every word.
    * - T17
      - The first circuit's split leaves about 1.07 pJ unchanged and PCB at 0.48 pJ, so the budget cannot reach 2.1 pJ. A held read near 1.0 pJ against a 1.8 pJ random read gives a burst ratio of 0.66.
      - breaks read_energy_ratio
      - The budget is set from the measured split, and E_held / E_random is kept at 0.4 or less through every change.
-     - energy at tt, which prints e_random_pj, e_held_pj, e_burst_pj and burst_ratio, with its known-answer tests in make test-measures, which pass. The run is open.
+     - energy at tt, which prints e_random_pj, e_held_pj, e_burst_pj and burst_ratio. Met, narrowly: burst_ratio 0.588 at tt with 3.79 pJ a random read and 1.73 pJ a held read. E_held / E_random is 0.46, above the 0.4 that the plan aims for, and the 0.85 pJ held read of the budget is not reached (doc/notes, Average power over the limit).
    * - T18
      - Under the new rules words 0, 1, 1, 1 are one held read and two DOUT hits, so the hold bench's fourth access fires no SAE.
      - measures the wrong case for burst_hold
      - The hold row's figure comes from the 0, 1, 2, 3 burst only, and 0, 1, 1, 1 moves to the pattern.
-     - hold (dv4_mv) at every corner. A test in make test-measures checks that dv4_mv is taken on word 3 of a 0, 1, 2, 3 burst of held reads. The runs are open.
+     - hold (dv4_mv) at every corner. A test in make test-measures checks that dv4_mv is taken on word 3 of a 0, 1, 2, 3 burst of held reads. Met at every corner.
    * - T19
      - The fourth word keeps the random read's SAE differential less decay, so a code that gives 80 to 119 mV at SAE passed the plan's 80 mV trim test and fails the 120 mV row.
      - accepts codes that fail burst_hold
@@ -191,9 +191,9 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - In the plan's text a cycle with BURST_EN low did not clear the read age, so a read after a 10 us stop at ff read a decayed pair. The controller already cleared the row.
      - loses data
      - A cycle with BURST_EN low lands any parked words and ends with no open row and no held or parked column.
-     - the controller bench's clock-stop case, and burst_stop (a burst read, one cycle with BURST_EN low, CLK stopped for 100 us and a read of the same row) at ff, 125 C, outside CI. Both are open.
+     - the controller bench's clock-stop case, and burst_stop (a burst read, one cycle with BURST_EN low, CLK stopped for 100 us and a read of the same row) at ff, 125 C, outside CI (make stopped-clock). burst_stop read all six words with a precharge after the stop on an intermediate state of the revised circuit (doc/notes, Idle and mismatch runs); the controller bench is open, later work.
    * - T21
      - Read row 5 word 3, write words 0, 1 and 2 of row 5 with LAST low, read word 3 again (a DOUT hit) and idle. The landing meets word 3's pairs four cycles after they were precharged and can write them into the cells.
      - loses data
      - A DOUT hit does not stop the park age. At park age 3 the landing fires in the DOUT-hit cycle with READY high. BURST_EN low, a reset or a write to the word clears the DOUT hit.
-     - pattern (this sequence on row 5, then the row read back) at every corner, and the controller reference test over the pattern and 1800 random accesses, which passes. The pattern passed in the tt pattern run and is open at the other corners.
+     - pattern (this sequence on row 5, then the row read back) at every corner, and the controller reference test over the pattern and 1800 random accesses, which passes. Met: the pattern reads every word at every corner.

@@ -31,33 +31,43 @@ noaburst is a 256-bit 6T SRAM hard macro on SKY130 for the sample buffers of a r
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the schematic netlists, with estimated wire loads, in ngspice through `signoff`. None is from an extracted layout or from the model, which do not exist yet.
+Every figure below comes from transistor-level simulation of the schematic netlists, with estimated wire loads, in ngspice through `signoff`, at trim code 2. None is from an extracted layout or from the model, which do not exist yet.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | pattern.bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| pattern.words_checked | at least 24 | 24 | 24 | 24 | 24 | 24 | met |
-| pattern.sae_margin_mv, smallest read differential at SAE | counted as a bit error under 40 | 1074 | 996 | 1158 | 942 | 1285 | |
-| access.tcq_ns (ns) | at most 5 | 2.29 | 3.52 | 1.81 | 3.09 | 2.09 | met |
-| access.tcq_open_burst_ns (ns), included in tcq_ns | | 2.21 | 3.44 | 1.78 | 3.01 | 2.05 | |
-| hold.dv4_mv (mV) | at least 120 | 378 | 286 | 452 | 250 | 460 | met |
-| offset.offset_mv, \|mean\| + 3 sigma of 50 samples (mV) | at most 40 | 28.1 | 26.1 | 29.0 | 26.7 | 28.6 | met |
+| pattern.words_checked | at least 24 | 34 | 34 | 34 | 34 | 34 | met |
+| pattern.sae_margin_mv, smallest read differential at SAE | counted as a bit error under 40 | 307 | 219 | 165 | 150 | 247 | |
+| access.tcq_ns (ns) | at most 5 | 3.10 | 4.79 | 2.35 | 4.40 | 2.77 | met |
+| access.tcq_open_burst_ns (ns), included in tcq_ns | | 3.04 | 4.76 | 2.32 | 4.26 | 2.73 | |
+| hold.dv4_mv (mV) | at least 120 | 425 | 327 | 378 | 339 | 355 | met |
+| offset.offset_mv, \|mean\| + 3 sigma of 50 samples (mV) | at most 40 | 29.1 | 26.2 | 31.8 | 26.9 | 30.6 | met |
 | burst_write.cells_wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | burst_write.wl_pulses | exactly 1 | 1 | 1 | 1 | 1 | 1 | met |
-| burst_write.low_bl_mv (mV) | at most 150 | 23.8 | 19.6 | 31.5 | 17.6 | 27.1 | met |
-| energy.burst_ratio | at most 0.6, tt | 0.555 | | | | | met |
-| energy.e_random_pj (pJ) | | 4.92 | | | | | |
-| energy.e_held_pj (pJ) | | 2.03 | | | | | |
-| energy.e_burst_pj (pJ) | | 2.73 | | | | | |
-| power.avg_uw (uW) | at most 250, tt | 512 | | | | | missed, pending |
-| leakage.array_ua (uA), stretch | at most 5, ff | | | 0.154 | | | met |
+| burst_write.low_bl_mv (mV) | at most 150 | 7.1 | 5.4 | 8.2 | 5.7 | 7.6 | met |
+| energy.burst_ratio | at most 0.6, tt | 0.588 | | | | | met |
+| energy.e_random_pj (pJ) | | 3.79 | | | | | |
+| energy.e_held_pj (pJ) | | 1.73 | | | | | |
+| energy.e_burst_pj (pJ) | | 2.23 | | | | | |
+| power.avg_uw (uW) | at most 250, tt | 454 | | | | | missed, pending |
+| leakage.array_ua (uA), stretch | at most 5, ff | | | 0.031 | | | met |
 | pattern_150mhz.bit_errors, stretch | 0, tt | 0 | | | | | met |
-| pattern_150mhz.words_checked, stretch | at least 24, tt | 24 | | | | | met |
-| pattern_150mhz.sae_margin_mv | | 1069 | | | | | |
+| pattern_150mhz.words_checked, stretch | at least 24, tt | 34 | | | | | met |
+| pattern_150mhz.sae_margin_mv | | 309 | | | | | |
 
-hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). The specification's rows on the model, the controller's bench and reset test, and the controller's flow have no bench yet and are listed in signoff/pending.
+The project holds the order of the pulses and the data lines with rows of its own, in signoff/noaburst.toml:
 
-Every value in the table comes from one whole `signoff run signoff/noaburst.toml` on the schematic netlists, which ended SIGNOFF OPEN, and `.ci/run` on a clean clone of the same commit printed the same values. The per-bit and per-cycle measures behind each figure (the delay of each DOUT bit, the differential of each held column, the word-line peak of each row) are printed by the same run and kept in its logs under build/signoff/noaburst/.
+| Figure | Limit | tt | ss | ff | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| access.pcb_to_wl_ps, PCB released before any word line opens (ps) | at least 0 | 475 | 778 | 334 | 627 | 415 |
+| access.sel_to_sae_ps, SEL closed before SAE on random reads (ps) | at least 0 | 264 | 471 | 196 | 439 | 209 |
+| hold.sel_to_sae_ps, SEL closed before SAE on held reads (ps) | at least 0 | 238 | 406 | 218 | 386 | 169 |
+| pattern.overshoot_mv, highest data line or bitline above VDD (mV) | at most 100 | 89 | 72 | 90 | 92 | 97 |
+| pattern.dl_equalise_mv, data lines apart as SEL opens (mV) | at most 10 | 3.4 | 1.2 | 0.3 | 0.5 | 1.2 |
+
+hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). A random read should keep at least 150 mV at SAE, and the thinnest is a random read at sf with 150 mV. The held read costs 0.46 of a random read, above the 0.4 that the design aims for. The specification's rows on the model, the controller's bench and reset test, and the controller's flow have no bench yet and are listed in signoff/pending.
+
+Every value in the tables comes from `.ci/run` on a clean clone of the commit that brought in partial-swing reads, whose sign-off ended SIGNOFF OPEN. The per-bit and per-cycle measures behind each figure are printed by the same run and kept in its logs under build/signoff/noaburst/. The bitcell and delay chain were also run at the supply and temperature crossings (doc/crossings.md).
 
 ## Ports
 
@@ -102,8 +112,8 @@ Run the tests, which is what CI runs (`.ci/run` calls it):
 
     make test
 
-`make test` runs the unit tests of the project's own measurement code, checks that tests/cases/ matches its generator, runs `signoff run` on every configuration in signoff/, and prints the pending list. A whole sign-off run took 13 minutes on an eight-core machine (77 core-minutes), and `.ci/run` on a clean clone took 15 minutes. The core-seconds of each bench are in Bench times, under doc/.
+`make test` runs the unit tests of the project's own measurement code, checks that tests/cases/ matches its generator, runs `signoff run` on every configuration in signoff/, and prints the pending list. `.ci/run` on a clean clone took 26 minutes on an eight-core machine with 24 GB, running seven simulations side by side. The core-seconds of each bench are in Bench times, under doc/.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet: the model, the production trim target, the controller's own bench, reset test and flow, the slice layout, the planted faults and the datasheet. Average power is the one specification row that is measured and missed, at about twice its limit.
+signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet: the model, the production trim target, the controller's own bench, reset test and flow, the slice layout, three of the four planted faults and the datasheet. Average power is the one specification row that is measured and missed, at 454 uW against 250 after three recorded attempts. The planted keeper fault with its cross-coupled gates on their own drains is listed as a miss, because the hold bench does not catch it.

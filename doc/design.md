@@ -23,7 +23,7 @@ Every input but RST_N and TRIM must be stable for a setup time before CLK rises,
 
 ## Floor plan and wire loads
 
-The bitcell pitch is 2.5 um along the word line and 1.7 um along the bitline, so a slice is 10 um wide. Wire loads are estimated at 0.15 fF/um and added as capacitors in the netlist that owns the wire.
+The bitcell pitch is 2.5 um along the word line and 1.7 um along the bitline, so a slice is 10 um wide. Wire loads are estimated at 0.15 fF/um and added as capacitors in the netlist that owns the wire. These are the first bitcell's pitches. The weakened cell's 1.5 um access devices make it taller, which the bitline and predecode estimates below do not include yet; at 2.4 um a row the bitline wire would grow by about 1.7 fF, about 9% of a bitline.
 
 | Wire | Length | Load | Added in |
 | --- | --- | --- | --- |
