@@ -21,10 +21,13 @@ Each run is one `signoff sim` of bench/extra/idle.toml or bench/extra/column.tom
 | long_idle ff, rerun after the sense-amplifier and mux changes | 0 | 5 | 240.4 | no precharge missing |
 | long_idle fs | 0 | 5 | 203.5 | no precharge missing |
 | burst_stop ff | 0 | 6 | 160.7 | first read after the stop precharged |
+| stopped_clock ff, rerun on the committed circuit | 0 | 4 | 372.5 | highest parked low line 39.5 mV |
+| stopped_clock fs, rerun on the committed circuit | 0 | 4 | 312.4 | highest parked low line 129.9 mV |
+| burst_stop ff, rerun on the committed circuit | 0 | 6 | 301.8 | first read after the stop precharged |
 | column_mismatch sf, samples 1 and 2 | 0 | 2 | 252.7, 292.9 | slowest write 342.5 ps, no cell with wrong data |
 
-The highest parked low line, 54 mV, is on the word parked last and comes during the landing pulse. It meets the specification's 150 mV for held low bitlines but is above the plan's 50 mV budget.
+The highest parked low line is on the word parked last and comes during the landing pulse. It was 54 mV in the first runs and 129.9 mV at fs in the rerun on the committed circuit. The cause of the rise was not traced. That meets the specification's 150 mV for held low bitlines with little margin, and it is well above the plan's 50 mV budget.
 
-In long_idle at ff the smallest differentials came from the two random reads with BURST_EN low that follow a random read of the same row (cycles 106 and 107, 63.1 and 60.7 mV), against 170 to 290 mV on the other reads of the run. Both read correctly, but they were below the 150 mV that a random read should keep at SAE. Those runs came before the mux's read pass was widened and the sense amplifier's reset was slowed. A rerun at ff on the later circuit gave 240.4 mV as its smallest differential. The other rows of the table were not rerun.
+In long_idle at ff the smallest differentials came from the two random reads with BURST_EN low that follow a random read of the same row (cycles 106 and 107, 63.1 and 60.7 mV), against 170 to 290 mV on the other reads of the run. Both read correctly, but they were below the 150 mV that a random read should keep at SAE. Those runs came before the mux's read pass was widened and the sense amplifier's reset was slowed. A rerun at ff on the later circuit gave 240.4 mV as its smallest differential. long_idle at fs and the mismatch samples were not rerun.
 
 The 50 samples at sf and fs of `make column-mismatch` are not run yet. Mismatch is switched on for every device of the deck, not only the bitcells, because the kit's mismatch switch is global.
