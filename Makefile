@@ -99,6 +99,15 @@ crossings: cells
 	  signoff sim bench/block/$$block.toml $$bench --corner ff,fs --at vdd=1.62 -j 2 --out $(CROSSINGS_OUT)/$$bench/hot || exit 1; \
 	done
 
+# I/O slice layout, drawn by its script
+.PHONY: layout
+layout: $(BUILD)/layout/slice.gds
+
+$(BUILD)/layout/slice.gds: layout/slice.tcl spice/slice_cells.sp $(CELL_NETLISTS)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

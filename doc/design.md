@@ -112,3 +112,12 @@ A word-line pulse makes every column of its row held and clears the parked state
 The word on DOUT is that of the last read with READY high. A write to that word, a cycle with BURST_EN low or a reset forgets it, so the first read after a clock stop is never a DOUT hit. A DOUT hit fires no SAE and leaves DOUT as it is. It never waits, even for a row other than the parked one, and it does not stop the park age. A landing that falls due in a DOUT-hit cycle fires in that cycle, to avoid floating pairs older than three cycles.
 
 A rewrite of a parked word drops that column's HOLD for its drive. HOLD is gated with RST_N, so it is low while RST_N is low from power-up, and a reset discards parked words without landing them. A cycle with BURST_EN low ends with no open row and no held or parked column.
+
+## Slice layout
+
+The I/O slice is drawn by layout/slice.tcl, a Magic script that paints every transistor of the slice's five cells in twenty rows, with gates alternately up and down, joins each terminal to a metal2 track of its net beside its row and joins a net's tracks with metal3 columns. The sense amplifier's input pair is split into two 1.2/0.42 fingers a side in an ABBA row, with DL and DLB run in columns mirrored about the pair's centre and VSS between them. `make layout` builds build/layout/slice.gds, and layout/plot.py draws doc/slice_layout.png from it.
+
+The slice is 12.07 um wide and about 196 um tall (2365 um2), so it is wider than the four-bitcell pitch of 10 um that the floor plan assumes, because the metal3 joins between rows need sixteen columns. Extracted with capacitance only, DL carries 29.9 fF and DLB 29.6 fF of wire (2.8 fF of it between the two), about thirteen times the 2.3 fF estimated in spice/slice.sp, because the data lines run the slice's whole height. DRC, LVS and the extraction pass in `signoff run layout/slice.toml.draft`. That configuration is not yet part of the sign-off, and the whole-macro benches still simulate the schematic slice with estimated wires (see signoff/pending).
+
+![Slice layout](slice_layout.png)
+
