@@ -6,13 +6,16 @@ import math
 import sys
 from pathlib import Path
 
+import pattern_check
+from pattern_check import column, value_at
+
 BITS = 4
 MIN_DIFFERENTIAL_MV = 40.0
 SAMPLE_BEFORE_END_NS = 0.1
 
 
-class CheckError(Exception):
-    pass
+# The waveform readers are shared with the pattern check, so both raise its error.
+CheckError = pattern_check.PatternError
 
 
 class Expected:
@@ -66,53 +69,11 @@ def read_expected(path):
 
 
 def read_waveforms(path):
-    """Return {name: [values]} from an ngspice wrdata file with vector names and one time column."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error}")
-    if not lines:
-        raise CheckError(f"{path} is empty")
-    names = [name.lower() for name in lines[0].split()]
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise CheckError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise CheckError(f"{path}:{number}: cannot parse '{line}'")
-        if not all(map(math.isfinite, values)):
-            raise CheckError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
+    """Return {name: [values]} from an ngspice wrdata file, which must have a time column."""
+    columns = pattern_check.read_waveforms(path)
     if "time" not in columns:
         raise CheckError(f"{path} has no time column")
-    if len(columns["time"]) < 2:
-        raise CheckError(f"{path} holds fewer than two time points")
     return columns
-
-
-def column(waveforms, name):
-    for key in (name, f"v({name})"):
-        if key in waveforms:
-            return waveforms[key]
-    raise CheckError(f"the waveforms have no column {name}")
-
-
-def value_at(time, values, when):
-    """Linear interpolation of values at time when."""
-    if not time[0] <= when <= time[-1]:
-        raise CheckError(f"{when * 1e9:.3f} ns lies outside the simulated {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        low, high = (middle, high) if time[middle] <= when else (low, middle)
-    if time[high] == time[low]:
-        return values[high]
-    share = (when - time[low]) / (time[high] - time[low])
-    return values[low] + share * (values[high] - values[low])
 
 
 def crossings(time, values, level, start, stop, rising=True):
