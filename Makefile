@@ -12,7 +12,7 @@ CELL_NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells rtl cases sim test test-measures test-cases signoff pending clean
-.PHONY: stopped-clock long-idle column-mismatch crossings
+.PHONY: stopped-clock long-idle column-mismatch crossings macro-slice
 all: cells rtl
 
 # netlist leaf schematics
@@ -54,7 +54,7 @@ test-cases:
 
 # sign-off, as many runs at once as the cores and the free memory allow
 # A whole-macro ngspice run holds about 2.65 GB, so each run is booked at 3 GB of MemAvailable.
-signoff: all
+signoff: all layout
 	@cores=$$(nproc) || { echo "signoff: nproc failed"; exit 1; }; \
 	available_kb=$$(awk '/^MemAvailable:/ { print $$2 }' /proc/meminfo) || available_kb=; \
 	case "$$available_kb" in ''|*[!0-9]*) echo "signoff: cannot read MemAvailable from /proc/meminfo"; exit 1;; esac; \
@@ -98,6 +98,13 @@ crossings: cells
 	  echo "crossings: $$bench, fast and hot at 1.62 V"; \
 	  signoff sim bench/block/$$block.toml $$bench --corner ff,fs --at vdd=1.62 -j 2 --out $(CROSSINGS_OUT)/$$bench/hot || exit 1; \
 	done
+
+# access and held-read benches of the whole macro with the drawn slice, outside CI
+MACRO_SLICE_CORNERS := tt,ss,ff,sf,fs
+
+macro-slice: all layout
+	signoff sim bench/extra/macro_slice.toml access --corner $(MACRO_SLICE_CORNERS) -j 5 --out $(BUILD)/extra/macro_slice_access
+	signoff sim bench/extra/macro_slice.toml hold --corner $(MACRO_SLICE_CORNERS) -j 5 --out $(BUILD)/extra/macro_slice_hold
 
 # I/O slice layout, drawn by its script
 .PHONY: layout

@@ -40,7 +40,19 @@ xdecoder ra0 ra1 ra2 ra3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pcb keepb0 keepb1 keepb2 keepb3
 + hold0 hold1 hold2 hold3 sel0 sel1 sel2 sel3 dleqb wde d0 sae q vdd 0 slice
 
-* control wires across the four slices, 40 um; the other slices' gates are left out
+* the other three slices, which load the shared control lines with their gates and their
+* drawn wires; their bitlines sit on VDD
+xload1 vdd vdd vdd vdd vdd vdd vdd vdd pcb keepb0 keepb1 keepb2 keepb3
++ hold0 hold1 hold2 hold3 sel0 sel1 sel2 sel3 dleqb wde d1 sae q1 vdd 0 slice
+xload2 vdd vdd vdd vdd vdd vdd vdd vdd pcb keepb0 keepb1 keepb2 keepb3
++ hold0 hold1 hold2 hold3 sel0 sel1 sel2 sel3 dleqb wde d2 sae q2 vdd 0 slice
+xload3 vdd vdd vdd vdd vdd vdd vdd vdd pcb keepb0 keepb1 keepb2 keepb3
++ hold0 hold1 hold2 hold3 sel0 sel1 sel2 sel3 dleqb wde d3 sae q3 vdd 0 slice
+xdout1 q1 0 0 vdd vdd dout1 sky130_fd_sc_hd__buf_2
+xdout2 q2 0 0 vdd vdd dout2 sky130_fd_sc_hd__buf_2
+xdout3 q3 0 0 vdd vdd dout3 sky130_fd_sc_hd__buf_2
+
+* control wires across the four slices, 40 um
 cpcb pcb 0 6f
 cdleqb dleqb 0 6f
 csae sae 0 6f
@@ -173,6 +185,10 @@ xload4c12 vdd vdd wl4 vdd 0 bitcell
 xload4c13 vdd vdd wl4 vdd 0 bitcell
 xload4c14 vdd vdd wl4 vdd 0 bitcell
 xload4c15 vdd vdd wl4 vdd 0 bitcell
+
+* bitlines and data lines as the precharge of an earlier access left them; a pair that
+* idled far longer than a cycle has its low side leaked down, which is the long-idle benches' case
+.ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
 
 * row 4 holds 0, 1, 1, 0 in words 0 to 3, and every other row the opposite
 .ic v(xr0c0.q)={vdd} v(xr0c0.qb)=0 v(xr0c1.q)=0 v(xr0c1.qb)={vdd} v(xr0c2.q)=0 v(xr0c2.qb)={vdd} v(xr0c3.q)={vdd} v(xr0c3.qb)=0

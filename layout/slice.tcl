@@ -6,7 +6,8 @@ file mkdir $out
 
 # list the rows from the top down
 # A row lists "instance device fingers finger" or a tap, left to right. Even rows have their
-# gates up; the sense amplifier's input pair sits ABBA in the first of its rows.
+# gates up; the sense amplifier's input pair sits ABBA in the first of its rows, with the tail
+# device between its halves, so that the tail node stays in one row.
 set rows {
     p {tap {xprecharge0 XM1 1 1} {xprecharge0 XM3 1 1} {xprecharge0 XM2 1 1} {xprecharge1 XM1 1 1} {xprecharge1 XM3 1 1} {xprecharge1 XM2 1 1}}
     p {tap {xprecharge2 XM1 1 1} {xprecharge2 XM3 1 1} {xprecharge2 XM2 1 1} {xprecharge3 XM1 1 1} {xprecharge3 XM3 1 1} {xprecharge3 XM2 1 1}}
@@ -20,9 +21,9 @@ set rows {
     p {tap {xmux XMPSEL[0] 1 1} {xmux XMPSEL[1] 1 1} {xmux XMPSEL[2] 1 1} {xmux XMPSEL[3] 1 1} {xmux XMPDL 1 1} {xmux XMPEQ 1 1} {xmux XMPDLB 1 1}}
     n {tap {xwdriver XM2 1 1} {xwdriver XM5 1 1} {xwdriver XM6 1 1} {xwdriver XM9 1 1} {xwdriver XM10 1 1} {xwdriver XM12 1 1} {xwdriver XM14 1 1} {xwdriver XM16 1 1} {xwdriver XM18 1 1}}
     p {tap {xwdriver XM1 1 1} {xwdriver XM3 1 1} {xwdriver XM4 1 1} {xwdriver XM7 1 1} {xwdriver XM8 1 1} {xwdriver XM11 1 1} {xwdriver XM13 1 1} {xwdriver XM15 1 1} {xwdriver XM17 1 1}}
-    n {tap {xsenseamp XMNL 1 1} {xsenseamp XMINL 2 1} {xsenseamp XMINR 2 1} {xsenseamp XMINR 2 2} {xsenseamp XMINL 2 2} {xsenseamp XMNR 1 1} tap}
+    n {tap {xsenseamp XMNL 1 1} {xsenseamp XMINL 2 1} {xsenseamp XMINR 2 1} {xsenseamp XMTAIL 1 1} {xsenseamp XMINR 2 2} {xsenseamp XMINL 2 2} {xsenseamp XMNR 1 1} tap}
     p {tap {xsenseamp XMPL 1 1} {xsenseamp XMRSTL 1 1} {xsenseamp XMRSTDL 1 1} {xsenseamp XMRSTS 1 1} {xsenseamp XMRSTDR 1 1} {xsenseamp XMRSTR 1 1} {xsenseamp XMPR 1 1}}
-    n {tap {xsenseamp XMTAIL 1 1} {xsenseamp XMNSETL 1 1} {xsenseamp XMNSETR 1 1} {xsenseamp XMNQA 1 1} {xsenseamp XMNQB 1 1} {xsenseamp XMNBA 1 1} {xsenseamp XMNBB 1 1}}
+    n {tap {xsenseamp XMNSETL 1 1} {xsenseamp XMNSETR 1 1} {xsenseamp XMNQA 1 1} {xsenseamp XMNQB 1 1} {xsenseamp XMNBA 1 1} {xsenseamp XMNBB 1 1}}
     p {tap {xsenseamp XMPSETL 1 1} {xsenseamp XMPSETR 1 1} {xsenseamp XMPQA 1 1} {xsenseamp XMPQB 1 1} {xsenseamp XMPBA 1 1} {xsenseamp XMPBB 1 1}}
 }
 
@@ -152,9 +153,9 @@ foreach {type row} $rows {
 set nrows $r
 puts "slice: $nrows rows, [llength $terminals] terminals"
 
-# assign tracks
-# Channel c lies above row c. A row keeps its own tracks in a shared channel, so that stubs
-# from above and below never cross; a spine joins a net's tracks.
+# collect each channel's nets
+# Channel c lies above row c. A row keeps its own part of a shared channel, so that stubs from
+# above and below never cross; a spine joins a net's tracks.
 proc channel_of {r side} {
     if {($side eq "g") == ($r % 2 == 0)} { return "$r,lower" }
     return "[expr {$r + 1}],upper"
@@ -169,6 +170,104 @@ foreach t $terminals {
     lappend track_x($key,$net) $x
 }
 
+# choose the spine columns
+# The bitlines and data lines run on metal4, each over a metal3 column kept free for its vias,
+# so that other nets' metal3 spines lie 0.7 um to the side and one layer down. DL and DLB take
+# the columns either side of the input pair's centre; the bitlines take every other column of
+# the other parity, 1.4 um apart, because side by side at 0.7 um on metal3 each line coupled
+# about 11 fF into each neighbour. Every other net takes the free metal3 column nearest its
+# terminals, longest spans first. Two spines share a column only where their channels differ.
+array set net_channels {}
+array set net_x {}
+foreach name [array names tracks] {
+    lassign [split $name ,] c part
+    foreach net $tracks($name) {
+        lappend net_channels($net) $c
+        lappend net_x($net) {*}$track_x($name,$net)
+    }
+}
+set centre 0.0
+if {[info exists pair_x]} {
+    set centre [expr {([tcl::mathfunc::min {*}$pair_x] + [tcl::mathfunc::max {*}$pair_x]) / 2.0}]
+}
+set middle [expr {int(floor(($centre - 0.3) / $spine_pitch))}]
+set origin [expr {$centre - $middle * $spine_pitch}]
+set bitlines {BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3}
+set upper_nets [concat $bitlines DL DLB]
+set spans {}
+foreach net [array names net_channels] {
+    set cs [lsort -unique -integer $net_channels($net)]
+    set parts 0
+    foreach name [array names tracks] {
+        if {[lsearch -exact $tracks($name) $net] >= 0} { incr parts }
+    }
+    if {$parts < 2} continue
+    set lo [lindex $cs 0]
+    set hi [lindex $cs end]
+    set rank [expr {$net eq "DL" ? 3000 : $net eq "DLB" ? 2000 : [lsearch -exact $bitlines $net] >= 0 ? 1000 : 0}]
+    lappend spans [list $net $lo $hi [expr {$rank + $hi - $lo}]]
+}
+set spans [lsort -real -decreasing -index 3 $spans]
+array set used {}
+array set spine {}
+set last_column 0
+foreach span $spans {
+    lassign $span net lo hi
+    set xs $net_x($net)
+    set mean [expr "([join $xs +]) / [llength $xs].0"]
+    set want [expr {max(0, round(($mean - $origin) / $spine_pitch))}]
+    set steps {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10 11 -11 12 -12 13 14 15 16 17 18 19 20}
+    if {$net eq "DL"} {
+        set want [expr {$middle - 1}]
+    } elseif {$net eq "DLB"} {
+        set want [expr {$middle + 1}]
+    } elseif {[lsearch -exact $bitlines $net] >= 0} {
+        # the parity of the input pair's centre, away from DL and DLB
+        if {($want - $middle) % 2} { incr want }
+        set steps {0 -2 2 -4 4 -6 6 -8 8 -10 10 -12 12 14 16 18 20 22}
+    }
+    foreach step $steps {
+        set column [expr {$want + $step}]
+        if {$column < 0} continue
+        set free 1
+        if {[info exists used($column)]} {
+            foreach interval $used($column) {
+                lassign $interval a b
+                if {$lo <= $b && $hi >= $a} { set free 0; break }
+            }
+        }
+        if {$free} break
+    }
+    lappend used($column) [list $lo $hi]
+    set last_column [expr {max($last_column, $column)}]
+    set spine($net) [expr {$origin + $column * $spine_pitch}]
+    foreach name [array names track_x *,$net] {
+        lappend track_x($name) $spine($net)
+    }
+}
+
+# share tracks
+# In each part of a channel, a net's track runs from its leftmost to its rightmost contact;
+# nets whose runs lie 0.3 um apart or more share a track, leftmost first.
+array set track_of {}
+array set ntracks {}
+foreach key [array names tracks] {
+    set runs {}
+    foreach net $tracks($key) {
+        set xs $track_x($key,$net)
+        lappend runs [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.225}] [expr {[tcl::mathfunc::max {*}$xs] + 0.225}]]
+    }
+    set ends {}
+    foreach run [lsort -real -index 1 $runs] {
+        lassign $run net left right
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + 0.3 > $left} { incr k }
+        if {$k == [llength $ends]} { lappend ends $right } else { lset ends $k $right }
+        set track_of($key,$net) $k
+    }
+    set ntracks($key) [llength $ends]
+}
+
 # lay out channels and rows from the top down
 set y 0.0
 for {set c 0} {$c <= $nrows} {incr c} {
@@ -176,10 +275,9 @@ for {set c 0} {$c <= $nrows} {incr c} {
     foreach part {upper lower} {
         if {![info exists tracks($c,$part)]} continue
         foreach net $tracks($c,$part) {
-            set track_y($c,$part,$net) $ytrack
-            set ytrack [expr {$ytrack - $pitch}]
+            set track_y($c,$part,$net) [expr {$ytrack - $track_of($c,$part,$net) * $pitch}]
         }
-        set ytrack [expr {$ytrack - 0.3}]
+        set ytrack [expr {$ytrack - $ntracks($c,$part) * $pitch - 0.3}]
     }
     set y [expr {min($ytrack + $pitch - 0.45, $y - 1.2)}]
     if {$c == $nrows} break
@@ -276,69 +374,34 @@ for {set current_row 0} {$current_row < $nrows} {incr current_row} {
     set previous $type
 }
 
-# draw the spines on metal3
-# DL and DLB take the columns either side of the input pair's centre, with VSS between them as a
-# shield; every other net takes the free column nearest its terminals, longest spans first.
+# draw the spines
 puts "slice: drawing tracks and spines"
-array set net_tracks {}
-array set net_x {}
-foreach name [array names track_y] {
-    lassign [split $name ,] c part net
-    lappend net_tracks($net) $track_y($name)
-    lappend net_x($net) {*}$track_x($name)
-}
-set centre 0.0
-if {[info exists pair_x]} {
-    set centre [expr {([tcl::mathfunc::min {*}$pair_x] + [tcl::mathfunc::max {*}$pair_x]) / 2.0}]
-}
-set middle [expr {int(floor(($centre - 0.3) / $spine_pitch))}]
-set origin [expr {$centre - $middle * $spine_pitch}]
-set spans {}
-foreach net [array names net_tracks] {
-    set ys $net_tracks($net)
-    if {[llength $ys] < 2} continue
+foreach net [array names spine] {
+    set sx $spine($net)
+    set ys {}
+    foreach name [array names track_y *,$net] { lappend ys $track_y($name) }
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
-    set rank [expr {$net eq "DL" ? 3000 : $net eq "DLB" ? 2000 : $net eq "VSS" ? 1000 : 0}]
-    lappend spans [list $net $lo $hi [expr {$rank + $hi - $lo}]]
-}
-set spans [lsort -real -decreasing -index 3 $spans]
-array set used {}
-set last_column 0
-foreach span $spans {
-    lassign $span net lo hi
-    if {$net eq "DL"} {
-        set want [expr {$middle - 1}]
-    } elseif {$net eq "DLB"} {
-        set want [expr {$middle + 1}]
-    } elseif {$net eq "VSS"} {
-        set want $middle
+    set upper [expr {[lsearch -exact $upper_nets $net] >= 0}]
+    if {$upper} {
+        rect metal4 [expr {$sx - $spine_width / 2}] [expr {$lo - 0.17}] [expr {$sx + $spine_width / 2}] [expr {$hi + 0.17}]
     } else {
-        set xs $net_x($net)
-        set mean [expr "([join $xs +]) / [llength $xs].0"]
-        set want [expr {max(0, round(($mean - $origin) / $spine_pitch))}]
+        rect metal3 [expr {$sx - $spine_width / 2}] [expr {$lo - 0.17}] [expr {$sx + $spine_width / 2}] [expr {$hi + 0.17}]
     }
-    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10 11 -11 12 -12 13 14 15 16 17 18 19 20} {
-        set column [expr {$want + $step}]
-        if {$column < 0} continue
-        set free 1
-        if {[info exists used($column)]} {
-            foreach interval $used($column) {
-                lassign $interval a b
-                if {$lo < $b + 1.0 && $hi > $a - 1.0} { set free 0; break }
-            }
+    set ys [lsort -real $ys]
+    if {$upper} {
+        # join landings closer than 1 um, which would otherwise stand too close on metal3
+        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+            if {$y2 - $y1 < 1.0} { rect metal3 [expr {$sx - 0.2}] $y1 [expr {$sx + 0.2}] $y2 }
         }
-        if {$free} break
     }
-    lappend used($column) [list $lo $hi]
-    set last_column [expr {max($last_column, $column)}]
-    set sx [expr {$origin + $column * $spine_pitch}]
-    rect metal3 [expr {$sx - $spine_width / 2}] [expr {$lo - 0.17}] [expr {$sx + $spine_width / 2}] [expr {$hi + 0.17}]
-    foreach name [array names track_y *,$net] {
-        set yt $track_y($name)
+    foreach yt $ys {
         rect via2 [expr {$sx - 0.14}] [expr {$yt - 0.14}] [expr {$sx + 0.14}] [expr {$yt + 0.14}]
-        lassign [split $name ,] c part
-        lappend track_x($c,$part,$net) $sx
+        if {$upper} {
+            # metal3 landing of 0.40 by 0.62 um (its minimum area) under the via to metal4
+            rect metal3 [expr {$sx - 0.2}] [expr {$yt - 0.31}] [expr {$sx + 0.2}] [expr {$yt + 0.31}]
+            rect via3 [expr {$sx - 0.16}] [expr {$yt - 0.16}] [expr {$sx + 0.16}] [expr {$yt + 0.16}]
+        }
     }
 }
 set right [expr {max($right, $origin + $last_column * $spine_pitch + 0.2)}]

@@ -94,9 +94,10 @@ xwdeint wdeb VSS VSS VDD VDD wde_int sky130_fd_sc_hd__inv_1
 * The select logic is NAND-based, because the kit's NOR and OR gates with three series PMOS
 * took 0.3 ns and delayed SAE, which waits for the select to fall.
 * Both read selects wait for the far end of DLEQB, so no pair meets a data line still being equalised.
-* The held-read delay starts from the local equaliser release and runs only in reads. The select
-* opens at the far end of DLEQB, about 0.19 ns later, and stays open about 0.4 ns at tt.
-xheld1 eqoff VSS VSS VDD VDD ckh0 sky130_fd_sc_hd__clkdlybuf4s15_1
+* The held-read delay starts from the far end of DLEQB, where the select opens, and runs only in
+* reads, so the select stays open for the delay whatever the data lines' load. Started from the
+* local equaliser release, it left the drawn slices' select pulse 0.2 ns wide and 1.1 V high.
+xheld1 DLEQB VSS VSS VDD VDD ckh0 sky130_fd_sc_hd__clkdlybuf4s15_1
 xheld2 ckh0 VSS VSS VDD VDD ckh sky130_fd_sc_hd__clkdlybuf4s50_1
 xckhb ckh VSS VSS VDD VDD ckhb sky130_fd_sc_hd__inv_1
 * A random read's select stays open about 0.15 ns past the word line's close, so the data lines

@@ -78,7 +78,7 @@ The controller decides the next access while CLK is low, from the inputs and its
 | STARTW | high | START, except for a read pulse that lands no parked word |
 | WLEN | high | a read that lands nothing: START until the SAE tap; every other pulse: START until WLOFF |
 | WDE | high | START until WLOFF, when WR |
-| SEL[w] | high | random read: START and the far end of DLEQB until 0.15 ns past the SAE tap; held read: the far end of DLEQB for about 0.4 ns; write: with WDE. Only the addressed column w. |
+| SEL[w] | high | random read: START and the far end of DLEQB until 0.15 ns past the SAE tap; held read: from the far end of DLEQB for the held delay (clkdlybuf4s15 and clkdlybuf4s50), which starts at that far end; write: with WDE. Only the addressed column w. |
 | SAE | high | random read: the SAE tap; held read: the end of the held select window. It fires only once all four SEL lines read low at their far ends. |
 | KEEPB[w] | high (keeper off) | during PCB, and during WDE on the driven column |
 | HOLD[w] | high | latched level: word w is parked |
@@ -115,9 +115,9 @@ A rewrite of a parked word drops that column's HOLD for its drive. HOLD is gated
 
 ## Slice layout
 
-The I/O slice is drawn by layout/slice.tcl, a Magic script that paints every transistor of the slice's five cells in twenty rows, with gates alternately up and down, joins each terminal to a metal2 track of its net beside its row and joins a net's tracks with metal3 columns. The sense amplifier's input pair is split into two 1.2/0.42 fingers a side in an ABBA row, with DL and DLB run in columns mirrored about the pair's centre and VSS between them. `make layout` builds build/layout/slice.gds, and layout/plot.py draws doc/slice_layout.png from it.
+The I/O slice is drawn by layout/slice.tcl, a Magic script that paints every transistor of the slice's five cells in twenty rows, with gates alternately up and down, and joins each terminal to a metal2 track of its net in the channel beside its row. Nets whose tracks do not overlap share a track. A net's tracks are joined by a vertical column: the bitlines and data lines run on metal4, the bitlines 1.4 um apart, over metal3 columns kept free for their vias, and every other net runs on metal3 at a 0.7 um pitch. The sense amplifier's input pair is split into two 1.2/0.42 fingers a side in an ABBA row, with the tail device between the halves and DL and DLB in columns mirrored about the pair's centre. `make layout` builds build/layout/slice.gds, and layout/plot.py draws doc/slice_layout.png from it.
 
-The slice is 12.07 um wide and about 196 um tall (2365 um2), so it is wider than the four-bitcell pitch of 10 um that the floor plan assumes, because the metal3 joins between rows need sixteen columns. Extracted with capacitance only, DL carries 29.9 fF and DLB 29.6 fF of wire (2.8 fF of it between the two), about thirteen times the 2.3 fF estimated in spice/slice.sp, because the data lines run the slice's whole height. DRC, LVS and the extraction pass in `signoff run layout/slice.toml.draft`. That configuration is not yet part of the sign-off, and the whole-macro benches still simulate the schematic slice with estimated wires (see signoff/pending).
+The slice is 13.39 um wide and 156.4 um tall (2095 um2), so it is wider than the four-bitcell pitch of 10 um that the floor plan assumes. `signoff run signoff/slice.toml` passes DRC, LVS and the capacitance-only extraction. The extraction gives each bitline 22 to 27 fF of wire, DL 23.4 fF and DLB 21.0 fF, and the amplifier's latch nodes about 14 fF each, against the 2.3 fF per bitline and data line estimated in spice/slice.sp: every bitline passes the keepers' eight rows on its way to the mux. The slice's bench slice_hold runs one extracted slice with its 64 schematic bitcells, three more extracted slices as the load on the shared control lines, the timing block's and decoder's kit cells as Magic extracts them, and the schematics of the delay chain, predecoder and word-line drivers. The whole-macro rows are still signed off on the schematic slice with estimated wires, because with the drawn slice the macro misreads in the cycle after a landing and in the hold bench's burst, and misses access_time at ss (Wire loads of the drawn slice, under doc/notes; `make macro-slice` runs those benches).
 
 ![Slice layout](slice_layout.png)
 
