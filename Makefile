@@ -102,9 +102,12 @@ crossings: cells
 # access and held-read benches of the whole macro with the drawn slice, outside CI
 MACRO_SLICE_CORNERS := tt,ss,ff,sf,fs
 
+# Both benches run even when the first misses, and the target fails if either does.
 macro-slice: all layout
-	signoff sim bench/extra/macro_slice.toml access --corner $(MACRO_SLICE_CORNERS) -j 5 --out $(BUILD)/extra/macro_slice_access
-	signoff sim bench/extra/macro_slice.toml hold --corner $(MACRO_SLICE_CORNERS) -j 5 --out $(BUILD)/extra/macro_slice_hold
+	@status=0; \
+	signoff sim bench/extra/macro_slice.toml access --corner $(MACRO_SLICE_CORNERS) -j 5 --out $(BUILD)/extra/macro_slice_access || status=1; \
+	signoff sim bench/extra/macro_slice.toml hold --corner $(MACRO_SLICE_CORNERS) -j 5 --out $(BUILD)/extra/macro_slice_hold || status=1; \
+	exit $$status
 
 # I/O slice layout, drawn by its script
 .PHONY: layout

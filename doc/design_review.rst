@@ -197,3 +197,38 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - loses data
      - A DOUT hit does not stop the park age. At park age 3 the landing fires in the DOUT-hit cycle with READY high. BURST_EN low, a reset or a write to the word clears the DOUT hit.
      - pattern (this sequence on row 5, then the row read back) at every corner, and the controller reference test over the pattern and 1800 random accesses, which passes. Met: the pattern reads every word at every corner.
+
+Findings from the drawn slice
+-----------------------------
+
+Running the benches on the extracted slice found the cases below. L1 and L4 are fixed; L2 and L3 are open and listed in signoff/pending as drawn_slice_in_macro, with the cause, three recorded attempts and the next one in Wire loads of the drawn slice, under doc/notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - L1
+     - A held read with four extracted slices on the shared lines: the far end of DLEQB rose later, while the held delay still ran from the local equaliser release, so the held select was open about 0.2 ns and rose to 1.1 V at tt.
+     - breaks burst_hold
+     - The held delay starts from the far end of DLEQB, where the select opens.
+     - slice_hold at every corner in ``signoff run signoff/slice.toml`` (188 to 220 mV, against 8.6 to 166 mV before), and hold on the schematic at every corner (362 to 447 mV). Met.
+   * - L2
+     - The cycle after a landing, with the drawn bitlines: a half-selected line left near 0.2 V comes back only to about 1.0 V at sf in the PCB window, 0.31 ns wide at ff, and the next random read of that column reads the wrong value. The hold burst, which starts from pairs left apart at the operating point, reads wrong bits at tt, ss and ff.
+     - breaks function
+     - Less wire on the bitlines (the keepers at the far end of the bitlines), then the precharge sized again against the extracted load.
+     - access and hold with four extracted slices (``make macro-slice``). Open.
+   * - L3
+     - A random read at ss with the drawn slice: the latch regenerates into about 14 fF of wire on each output and the output NOR drives 5 fF more, so the right reads take up to 5.58 ns at ss and 5.01 ns at sf.
+     - misses access_time
+     - The sense amplifier drawn as one compact block, then its output stage sized again.
+     - access with four extracted slices (``make macro-slice``). Open.
+   * - L4
+     - slice_hold with one slice left the other three slices' gates and wires off the shared control lines, and gave 188 to 226 mV while the same held read in the macro failed.
+     - misses a failure
+     - slice_hold carries three more extracted slices on the shared lines, with their bitlines on VDD.
+     - slice_hold at every corner. Met: it then failed at three corners (8.6 to 166 mV) until L1 was fixed.

@@ -31,43 +31,54 @@ noaburst is a 256-bit 6T SRAM hard macro on SKY130 for the sample buffers of a r
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the schematic netlists, with estimated wire loads, in ngspice through `signoff`, at trim code 2. None is from an extracted layout or from the model, which do not exist yet.
+Every figure in the first two tables comes from transistor-level simulation of the schematic netlists, with estimated wire loads, in ngspice through `signoff`, at trim code 2. None of them is from an extracted layout or from the model, which does not exist yet. The figures from the drawn I/O slice follow under Drawn slice.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | pattern.bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | pattern.words_checked | at least 24 | 34 | 34 | 34 | 34 | 34 | met |
-| pattern.sae_margin_mv, smallest read differential at SAE | counted as a bit error under 40 | 307 | 219 | 165 | 150 | 247 | |
-| access.tcq_ns (ns) | at most 5 | 3.10 | 4.79 | 2.35 | 4.40 | 2.77 | met |
-| access.tcq_open_burst_ns (ns), included in tcq_ns | | 3.04 | 4.76 | 2.32 | 4.26 | 2.73 | |
-| hold.dv4_mv (mV) | at least 120 | 425 | 327 | 378 | 339 | 355 | met |
+| pattern.sae_margin_mv, smallest read differential at SAE | counted as a bit error under 40 | 302 | 209 | 154 | 198 | 255 | |
+| access.tcq_ns (ns) | at most 5 | 3.15 | 4.87 | 2.36 | 4.39 | 2.78 | met |
+| access.tcq_open_burst_ns (ns), included in tcq_ns | | 3.05 | 4.69 | 2.32 | 4.27 | 2.71 | |
+| hold.dv4_mv (mV) | at least 120 | 398 | 431 | 415 | 447 | 362 | met |
 | offset.offset_mv, \|mean\| + 3 sigma of 50 samples (mV) | at most 40 | 29.1 | 26.2 | 31.8 | 26.9 | 30.6 | met |
 | burst_write.cells_wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | burst_write.wl_pulses | exactly 1 | 1 | 1 | 1 | 1 | 1 | met |
-| burst_write.low_bl_mv (mV) | at most 150 | 7.1 | 5.4 | 8.2 | 5.7 | 7.6 | met |
-| energy.burst_ratio | at most 0.6, tt | 0.588 | | | | | met |
+| burst_write.low_bl_mv (mV) | at most 150 | 7.0 | 5.4 | 8.2 | 5.6 | 7.6 | met |
+| energy.burst_ratio | at most 0.6, tt | 0.595 | | | | | met |
 | energy.e_random_pj (pJ) | | 3.79 | | | | | |
-| energy.e_held_pj (pJ) | | 1.73 | | | | | |
-| energy.e_burst_pj (pJ) | | 2.23 | | | | | |
-| power.avg_uw (uW) | at most 250, tt | 454 | | | | | missed, pending |
+| energy.e_held_pj (pJ) | | 1.75 | | | | | |
+| energy.e_burst_pj (pJ) | | 2.25 | | | | | |
+| power.avg_uw (uW) | at most 250, tt | 455 | | | | | missed, pending |
 | leakage.array_ua (uA), stretch | at most 5, ff | | | 0.031 | | | met |
 | pattern_150mhz.bit_errors, stretch | 0, tt | 0 | | | | | met |
 | pattern_150mhz.words_checked, stretch | at least 24, tt | 34 | | | | | met |
-| pattern_150mhz.sae_margin_mv | | 309 | | | | | |
+| pattern_150mhz.sae_margin_mv | | 299 | | | | | |
 
 The project holds the order of the pulses and the data lines with rows of its own, in signoff/noaburst.toml:
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- |
-| access.pcb_to_wl_ps, PCB released before any word line opens (ps) | at least 0 | 475 | 778 | 334 | 627 | 415 |
-| access.sel_to_sae_ps, SEL closed before SAE on random reads (ps) | at least 0 | 264 | 471 | 196 | 439 | 209 |
-| hold.sel_to_sae_ps, SEL closed before SAE on held reads (ps) | at least 0 | 238 | 406 | 218 | 386 | 169 |
-| pattern.overshoot_mv, highest data line or bitline above VDD (mV) | at most 100 | 89 | 72 | 90 | 92 | 97 |
-| pattern.dl_equalise_mv, data lines apart as SEL opens (mV) | at most 10 | 3.4 | 1.2 | 0.3 | 0.5 | 1.2 |
+| access.pcb_to_wl_ps, PCB released before any word line opens (ps) | at least 0 | 476 | 767 | 334 | 624 | 413 |
+| access.sel_to_sae_ps, SEL closed before SAE on random reads (ps) | at least 0 | 264 | 472 | 196 | 434 | 209 |
+| hold.sel_to_sae_ps, SEL closed before SAE on held reads (ps) | at least 0 | 263 | 429 | 201 | 394 | 196 |
+| pattern.overshoot_mv, highest data line or bitline above VDD (mV) | at most 100 | 89 | 70 | 93 | 92 | 99 |
+| pattern.dl_equalise_mv, data lines apart as SEL opens (mV) | at most 10 | 2.7 | 1.2 | 2.0 | 0.8 | 0.4 |
 
-hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). A random read should keep at least 150 mV at SAE, and the thinnest is a random read at sf with 150 mV. The held read costs 0.46 of a random read, above the 0.4 that the design aims for. The specification's rows on the model, the controller's bench and reset test, and the controller's flow have no bench yet and are listed in signoff/pending.
+hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). A random read should keep at least 150 mV at SAE, and the smallest differential at SAE over the pattern is 154 mV, at ff. The held read costs 0.46 of a random read, above the 0.4 that the design aims for, and the burst ratio is 0.595 against 0.6, the thinnest of the met rows with line_overshoot at fs (99 mV against 100). The specification's rows on the model, the controller's bench and reset test, and the controller's flow have no bench yet and are listed in signoff/pending.
 
-Every value in the tables comes from `.ci/run` on a clean clone of the commit that brought in partial-swing reads, whose sign-off ended SIGNOFF OPEN. The per-bit and per-cycle measures behind each figure are printed by the same run and kept in its logs under build/signoff/noaburst/. The bitcell and delay chain were also run at the supply and temperature crossings (doc/crossings.md).
+Every value in the tables comes from `.ci/run` on a clean clone of the commit that brought in the drawn slice's sign-off, whose two sign-offs ended SIGNOFF OPEN. The per-bit and per-cycle measures behind each figure are printed by the same run and kept in its logs under build/signoff/noaburst/. The bitcell and delay chain were also run at the supply and temperature crossings (doc/crossings.md).
+
+## Drawn slice
+
+layout/slice.tcl draws the I/O slice in Magic (`make layout`). `signoff run signoff/slice.toml` passes DRC, LVS and a capacitance-only extraction, and catches the planted layout fault (one quarter of the sense amplifier's common-centroid input pair drawn on the DLB device) by LVS. Its bench slice_hold runs one extracted slice with its 64 schematic bitcells, three more extracted slices loading the shared control lines, and the timing block and decoder, whose kit cells are extracted by Magic and whose own cells (delay chain, predecoder, word-line drivers) run from their schematics.
+
+| Figure | Limit | tt | ss | ff | sf | fs | Source | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| slice.area_um2 | | 2095 | | | | | extracted slice | |
+| slice_hold.dv4_mv (mV) | at least 120 | 194 | 198 | 190 | 220 | 188 | extracted slices and kit cells, schematic bitcells, delay chain, predecoder and word-line drivers | met on that mix; the row waits for the other cells' layouts (pending) |
+
+The extraction puts 22 to 27 fF of wire on each bitline and about 22 fF on each data line, against the 2.3 fF that the schematic slice estimates. The whole macro with four extracted slices (`make macro-slice`, outside CI) reads bits wrong in the cycle after a landing at every corner and in the hold burst at tt, ss and ff, and its right reads take up to 5.58 ns at ss and 5.01 ns at sf, so the rows in the tables above are met on the schematic slice only. The cause, three recorded attempts and the next one are in Wire loads of the drawn slice, under doc/notes, and the item stays in signoff/pending.
 
 ## Ports
 
@@ -98,7 +109,7 @@ The circuit design, the cycle and the operations table are in noaburst circuit d
 
 ## Building and testing
 
-You need a Linux machine with ngspice 45, xschem, Icarus Verilog 13, GNU make, Python 3 and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command installed on the project's machines, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
+You need a Linux machine with ngspice 45, xschem, Icarus Verilog 13, Magic and netgen (for the slice layout), GNU make, Python 3 and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command installed on the project's machines, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
 
 Build the cell netlists and the controller:
 
@@ -108,12 +119,19 @@ Run the pattern at typical and print its figures (`make sim CORNER=ss` for anoth
 
     make sim
 
+Draw the I/O slice (build/layout/slice.gds), and run the macro's access and hold benches with the extracted slice at every corner, outside CI:
+
+    make layout
+    make macro-slice
+
+The runs at the crossings, with mismatch and with a stopped clock are make targets too (`make crossings`, `make column-mismatch`, `make stopped-clock`, `make long-idle`).
+
 Run the tests, which is what CI runs (`.ci/run` calls it):
 
     make test
 
-`make test` runs the unit tests of the project's own measurement code, checks that tests/cases/ matches its generator, runs `signoff run` on every configuration in signoff/, and prints the pending list. `.ci/run` on a clean clone took 26 minutes on an eight-core machine with 24 GB, running seven simulations side by side. The core-seconds of each bench are in Bench times, under doc/.
+`make test` runs the unit tests of the project's own measurement code, checks that tests/cases/ matches its generator, runs `signoff run` on every configuration in signoff/, and prints the pending list. `.ci/run` on a clean clone took 26 minutes (1533 s) on an eight-core machine with 24 GB, running seven simulations side by side. The core-seconds of each bench are in Bench times, under doc/.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet: the model, the production trim target, the controller's own bench, reset test and flow, the slice layout, three of the four planted faults and the datasheet. Average power is the one specification row that is measured and missed, at 454 uW against 250 after three recorded attempts. The planted keeper fault with its cross-coupled gates on their own drains is listed as a miss, because the hold bench does not catch it.
+signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet: the model, the production trim target, the controller's own bench, reset test and flow, the macro's sign-off on the drawn slice, two of the four planted faults and the datasheet. Average power is the one specification row that is measured and missed on the schematic, at 455 uW against 250 after three recorded attempts. The planted keeper fault with its cross-coupled gates on their own drains is listed as a miss, because the hold bench does not catch it.

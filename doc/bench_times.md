@@ -4,21 +4,22 @@ The times below are wall seconds of each run in one `.ci/run` on a clean clone, 
 
 | Bench | Length | tt (s) | ss (s) | ff (s) | sf (s) | fs (s) | Runs in CI | Budget a run (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| pattern | 57 cycles | 643 | 614 | 594 | 733 | 592 | 5 | 450 |
-| pattern_150mhz | 57 cycles | 424 | | | | | 1 | 450 |
-| access | 13 cycles | 302 | 295 | 147 | 240 | 203 | 5 | 120 |
-| hold | 12 cycles | 186 | 103 | 192 | 170 | 86 | 5 | 60 |
-| burst_write | 9 cycles | 166 | 137 | 95 | 153 | 107 | 5 | 120 |
-| energy | 21 cycles | 201 | | | | | 1 | 240 |
-| power | 13 cycles | 208 | | | | | 1 | 240 |
-| leakage | 200 ns | | | 28 | | | 1 | 60 |
+| pattern | 57 cycles | 540 | 575 | 589 | 662 | 530 | 5 | 450 |
+| pattern_150mhz | 57 cycles | 372 | | | | | 1 | 450 |
+| access | 13 cycles | 150 | 216 | 164 | 321 | 132 | 5 | 120 |
+| hold | 12 cycles | 103 | 120 | 91 | 138 | 99 | 5 | 60 |
+| burst_write | 9 cycles | 109 | 164 | 113 | 147 | 83 | 5 | 120 |
+| energy | 21 cycles | 204 | | | | | 1 | 240 |
+| power | 13 cycles | 143 | | | | | 1 | 240 |
+| leakage | 200 ns | | | 27 | | | 1 | 60 |
+| slice_hold (signoff/slice.toml) | 7 cycles, one slice of 64 cells and three load slices | 46 | 38 | 44 | 54 | 53 | 5 | 60 |
 
-The sign-off's spec group took 1367 s and its two planted faults (the hold bench at five corners each) 210 s, and the whole `.ci/run` 1586 s.
+The noaburst sign-off's spec group took 1204 s and its two planted faults (the hold bench at five corners each) 245 s. The slice's sign-off took 68 s for slice_hold and a few seconds each for DRC, LVS, extraction and its planted layout fault, and the whole `.ci/run` 1533 s.
 
 ## Over budget
 
 - pattern runs 590 to 730 s beside six other runs, against 450 s. It grew from 40 to 57 cycles to reach every line of the operations table, READY checking and the DOUT-hit cases, at about 7 s a cycle alone (about 3400 devices, 1536 of them bitcells).
-- access and hold run longer than their budgets under this load. hold simulates the whole macro where the plan foresaw one slice with 64 cells; the extracted slice bench is to take its place.
+- access and hold run longer than their budgets under this load. hold simulates the whole macro where the plan foresaw one slice with 64 cells. slice_hold now runs that slice, extracted, in under a minute, but burst_hold is a row of the macro, so hold stays in the macro's sign-off.
 
 ## Peak memory
 
