@@ -186,8 +186,8 @@ xload4c13 vdd vdd wl4 vdd 0 bitcell
 xload4c14 vdd vdd wl4 vdd 0 bitcell
 xload4c15 vdd vdd wl4 vdd 0 bitcell
 
-* bitlines and data lines as the precharge of an earlier access left them; a pair that
-* idled far longer than a cycle has its low side leaked down, which is the long-idle benches' case
+* bitlines as the precharge of an earlier access left them; a pair that idled far longer
+* than a cycle has its low side leaked down, which is the long-idle benches' case
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
 
 * row 4 holds 0, 1, 1, 0 in words 0 to 3, and every other row the opposite

@@ -179,11 +179,13 @@ foreach t $terminals {
 # terminals, longest spans first. Two spines share a column only where their channels differ.
 array set net_channels {}
 array set net_x {}
+array set net_parts {}
 foreach name [array names tracks] {
     lassign [split $name ,] c part
     foreach net $tracks($name) {
         lappend net_channels($net) $c
         lappend net_x($net) {*}$track_x($name,$net)
+        incr net_parts($net)
     }
 }
 set centre 0.0
@@ -196,12 +198,8 @@ set bitlines {BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3}
 set upper_nets [concat $bitlines DL DLB]
 set spans {}
 foreach net [array names net_channels] {
+    if {$net_parts($net) < 2} continue
     set cs [lsort -unique -integer $net_channels($net)]
-    set parts 0
-    foreach name [array names tracks] {
-        if {[lsearch -exact $tracks($name) $net] >= 0} { incr parts }
-    }
-    if {$parts < 2} continue
     set lo [lindex $cs 0]
     set hi [lindex $cs end]
     set rank [expr {$net eq "DL" ? 3000 : $net eq "DLB" ? 2000 : [lsearch -exact $bitlines $net] >= 0 ? 1000 : 0}]
