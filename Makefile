@@ -12,7 +12,7 @@ CELL_NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cells rtl cases sim test test-measures test-cases signoff pending clean
-.PHONY: stopped-clock long-idle column-mismatch crossings macro-slice
+.PHONY: stopped-clock long-idle column-mismatch crossings macro-slice model-params model-idle controller controller-records model-slice trim flow interface-timing hold-race
 all: cells rtl
 
 # netlist leaf schematics
@@ -36,6 +36,7 @@ $(BUILD)/noaburst_ctrl.vvp: rtl/noaburst_ctrl_cosim.sv rtl/noaburst_ctrl.sv
 cases:
 	$(PYTHON) tests/cases/stimulus.py
 	$(PYTHON) tests/cases/idle_stimulus.py
+	$(PYTHON) tests/cases/trim/burst_stimulus.py
 
 # pattern at one corner
 sim: all
@@ -50,6 +51,8 @@ test-measures:
 test-cases:
 	$(PYTHON) tests/cases/stimulus.py
 	$(PYTHON) tests/cases/idle_stimulus.py
+	$(PYTHON) tests/cases/trim/burst_stimulus.py
+	$(PYTHON) tests/cases/trim/burst_stimulus.py
 	git diff --exit-code -- tests/cases || { echo "tests/cases differs from what its generator writes"; exit 1; }
 
 # sign-off, as many runs at once as the cores and the free memory allow
@@ -68,6 +71,29 @@ signoff: all layout
 	  tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
+# controller through the stock OpenROAD flow, as its bench runs it
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
+# decision latch and write data windows at the CLK pin, outside CI
+interface-timing: cells
+	signoff sim bench/extra/interface.toml latch_window --corner ss,ff -j 2 --out $(BUILD)/extra/interface
+
+# pattern at ff with the controller's fastest clock-to-decision delay, outside CI
+hold-race: all
+	signoff sim bench/extra/hold_race.toml pattern --corner ff_fast_control --out $(BUILD)/extra/hold_race
+
+# production trim search at tt, installed in bench/trim_code.sp
+# signoff sim exits 1 when the code found differs from the committed one, which is when this
+# target has work to do, so its status is not used. The search writes its trim file only when
+# it succeeds, and the install step fails on a missing file or one that the search did not write.
+TRIM_OUT := $(BUILD)/trim
+
+trim: all
+	@rm -rf $(TRIM_OUT)
+	-signoff sim signoff/noaburst.toml trim --corner tt --out $(TRIM_OUT)
+	$(PYTHON) bench/trim/trim_search.py --install $(TRIM_OUT)/spec/trim/tt/trim_code.sp
+
 # stopped clock and long idle at the hot corners, outside CI
 IDLE_CORNERS := ff,fs
 
@@ -77,6 +103,51 @@ stopped-clock: all
 
 long-idle: all
 	signoff sim bench/extra/idle.toml long_idle --corner $(IDLE_CORNERS) -j 2 --out $(BUILD)/extra/long_idle
+
+# model parameters at every corner, and the typical set that the controller bench uses
+MODEL_CORNERS := tt,ss,ff,sf,fs
+MODEL_RUNS := $(BUILD)/model
+
+model-params: all
+	signoff sim signoff/noaburst.toml model --corner $(MODEL_CORNERS) -j 3 --out $(MODEL_RUNS)
+	@{ echo "# typical parameters of the model, copied by make model-params from the model bench's run at tt"; \
+	  grep -v '^#' $(MODEL_RUNS)/spec/model/tt/noaburst.params; } > tests/cases/model_typical.params
+	@echo "model-params: wrote tests/cases/model_typical.params"
+
+# an open row idle for 1000 cycles on the model, at the hot corners
+MODEL_IDLE_CYCLES := 1000
+
+model-idle: rtl
+	@mkdir -p $(BUILD)/model
+	iverilog -g2012 -Wall -s idle_tb -o $(BUILD)/model/idle.vvp bench/model/idle_tb.sv model/noaburst_model.sv rtl/noaburst_ctrl.sv
+	@status=0; for corner in ff fs; do \
+	  params=$(MODEL_RUNS)/spec/model/$$corner/noaburst.params; \
+	  test -s $$params || { echo "model-idle: no $$params, run make model-params first"; exit 1; }; \
+	  echo "model-idle: $(MODEL_IDLE_CYCLES) idle cycles at $$corner"; \
+	  vvp -n $(BUILD)/model/idle.vvp +noaburst_params=$$params +trim=$$(python3 bench/model/model_bench.py --trim-code) \
+	    +idle_cycles=$(MODEL_IDLE_CYCLES) | tee $(BUILD)/model/idle_$$corner.log; \
+	  grep -q '^failures = 0$$' $(BUILD)/model/idle_$$corner.log || status=1; \
+	done; exit $$status
+
+# controller bench on the model, and the controller's reset test
+controller:
+	bench/controller/run.sh
+	bench/controller/reset.sh
+
+# 100,000-access controller records on the model at every corner, outside CI
+CONTROLLER_ACCESSES := 100000
+
+controller-records:
+	@mkdir -p $(BUILD)/controller
+	@status=0; for corner in tt ss ff sf fs; do \
+	  params=$(MODEL_RUNS)/spec/model/$$corner/noaburst.params; \
+	  test -s $$params || { echo "controller-records: no $$params, run make model-params first"; exit 1; }; \
+	  echo "controller-records: $(CONTROLLER_ACCESSES) accesses at $$corner"; \
+	  SIGNOFF_DIR=$(BUILD)/controller/$$corner bench/controller/run.sh --params $$params +accesses=$(CONTROLLER_ACCESSES) \
+	    > $(BUILD)/controller/$$corner.log || status=1; \
+	  grep -E '^(failures|checks) = ' $(BUILD)/controller/$$corner.log; \
+	  grep -q '^failures = 0$$' $(BUILD)/controller/$$corner.log || status=1; \
+	done; exit $$status
 
 # column read and write with bitcell mismatch, outside CI
 MISMATCH_CORNERS := sf,fs
@@ -108,6 +179,10 @@ macro-slice: all layout
 	signoff sim bench/extra/macro_slice.toml access --corner $(MACRO_SLICE_CORNERS) -j 5 --out $(BUILD)/extra/macro_slice_access || status=1; \
 	signoff sim bench/extra/macro_slice.toml hold --corner $(MACRO_SLICE_CORNERS) -j 5 --out $(BUILD)/extra/macro_slice_hold || status=1; \
 	exit $$status
+
+# model parameters and agreement with the drawn slice, outside CI
+model-slice: all layout
+	signoff sim bench/extra/macro_slice.toml model --corner $(MACRO_SLICE_CORNERS) -j 3 --out $(BUILD)/extra/model_slice
 
 # I/O slice layout, drawn by its script
 .PHONY: layout

@@ -116,7 +116,7 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - DIN reaches a dlxtn latch two buffers after CLK, so its hold time is about 0.2 ns at tt and 0.4 ns at ss by estimate. Inputs move 2 ns after the edge and the d_cosim delay is 1.5 ns, so no bench sees a controller that changes its outputs 0.2 ns after the edge.
      - misses a failure
      - Setup and hold are measured at ss and ff and given in the port table, and the pattern runs once at ff with the flow's fastest controller output delay.
-     - that pattern run at ff and the flow's hold slack. Open, later work with the controller's flow.
+     - the flow bench (flow/run.sh, in CI): routed with no violation, hold slack of 0.12 ns at the fast corner and 0.31 ns at the slow corner with a 5% derate, its output constraints set by the decision latches' window from `make interface-timing`. The pattern at ff with the controller's fastest clock-to-decision delay, 0.72 ns (`make hold-race`, outside CI), read 34 words with no error. The setup and hold times at the pins are in the README's port table. The benches' d_cosim delay is the flow's slowest clock-to-decision delay at each corner's supply (doc/notes, Controller delay and read energy). Met.
    * - T6
      - The 40-step pattern, replayed through the controller, had no landing read of an unparked column, no READY-low read of a parked word at park age 3, no rewrite of a parked word (a controller that never drops HOLD gave identical outputs), no LAST-high commit before park age 3, and no read-back of the unparked words of landed rows. R5 claimed the first.
      - misses a failure
@@ -156,12 +156,12 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - RST_N low from time zero with no clock edge: HOLD reads xxxx until the first rising edge, while the other outputs take their reset values.
      - unknown output
      - HOLD is gated with RST_N.
-     - the Icarus reset test of the controller. Open, later work with the controller's logic.
+     - controller_reset (bench/controller/reset_tb.sv, Icarus): 0 unknown output bits over 12080 samples of the 16 outputs, from time zero with RST_N low and after its release. A copy of the RTL without the reset gating of HOLD gave 200, the four HOLD bits in each of the 50 samples before the first edge. Met.
    * - T14
      - A reset in the middle of an open burst loses the parked words without landing them, and nothing says so.
      - loses data
      - The port table and the datasheet state that a reset discards parked words.
-     - the controller bench's reset case. Open, later work with the logic and the datasheet.
+     - the controller bench's reset case (a reset in an open burst, then the row read back with its earlier data, checked against the bench's own reference), the port table in the README and the datasheet's section Clock stop and reset. Met: 0 failures in 4934 checks.
    * - T15
      - A whole-macro run holds about 2.6 GB. A whole sign-off with eight runs side by side peaked at 20.7 GB of 24 GB, and with one more job on the machine a run was killed for memory.
      - breaks CI
@@ -186,12 +186,12 @@ The plan was reviewed twice before circuit work, by reading it against the speci
      - The fourth word keeps the random read's SAE differential less decay, so a code that gives 80 to 119 mV at SAE passed the plan's 80 mV trim test and fails the 120 mV row.
      - accepts codes that fail burst_hold
      - A code passes at tt when a four-word burst reads with no error and keeps at least 150 mV on the fourth word, and a random read keeps at least 150 mV at SAE at every corner.
-     - the trim bench and the hold row. Open, later work with the production trim target.
+     - the trim bench (bench/trim/trim_search.py, in CI at tt) and the hold row. At tt code 0 reads every bit right but keeps 133 mV on the fourth word, code 1 keeps 280 mV, so the search takes code 2 with its guard step, the committed code (trim_code_change 0). An 80 mV test would have passed code 0. The random read's smallest differential at SAE over the pattern is 154 mV at ff. Met.
    * - T20
      - In the plan's text a cycle with BURST_EN low did not clear the read age, so a read after a 10 us stop at ff read a decayed pair. The controller already cleared the row.
      - loses data
      - A cycle with BURST_EN low lands any parked words and ends with no open row and no held or parked column.
-     - the controller bench's clock-stop case, and burst_stop (a burst read, one cycle with BURST_EN low, CLK stopped for 100 us and a read of the same row) at ff, 125 C, outside CI (make stopped-clock). burst_stop read all six words with a precharge after the stop on an intermediate state of the revised circuit (doc/notes, Idle and mismatch runs); the controller bench is open, later work.
+     - the controller bench's clock-stop case (BURST_EN low for one cycle, CLK stopped for 1 ms, then a read of the same row must take a precharge and a pulse and read right data, also with words parked), met with 0 failures in 4934 checks at tt and in each corner's 100,000-access record on the model (make controller-records). burst_stop (a burst read, one cycle with BURST_EN low, CLK stopped for 100 us and a read of the same row) at ff, 125 C, outside CI (make stopped-clock), read all six words with a precharge after the stop on an intermediate state of the revised circuit (doc/notes, Idle and mismatch runs).
    * - T21
      - Read row 5 word 3, write words 0, 1 and 2 of row 5 with LAST low, read word 3 again (a DOUT hit) and idle. The landing meets word 3's pairs four cycles after they were precharged and can write them into the cells.
      - loses data

@@ -588,6 +588,101 @@ def power_split_measures(period_ns, cells):
 
 # files
 
+MODEL_ROW = HOLD_ROW
+MODEL_WRITE_ROW = 9
+
+
+def model_steps():
+    """A random read, three held reads and a random read of one row, then a write pulse to another row."""
+    steps = [idle(reset=True), idle()]
+    steps += [read(MODEL_ROW, word) for word in range(WORDS)] + [read(MODEL_ROW, 0)]
+    steps += [write(MODEL_WRITE_ROW, 0, 0xF)]
+    return steps + [idle()]
+
+
+def model_cycles(cells):
+    """The random reads, the held reads, the write pulse, and the checks that the steps give them."""
+    records = replay(model_steps(), cells)
+    reads = served_reads(records)
+    randoms, held = random_reads(records), held_reads(records)
+    if randoms != [reads[0], reads[-1]] or held != reads[1:-1] or len(held) != WORDS - 1:
+        raise ValueError("model: the parameter run needs random, held, held, held, random reads")
+    write_cycle = len(model_steps()) - 2
+    if not (records[write_cycle]["wr"] and records[write_cycle]["wl"]):
+        raise ValueError("model: the write of the parameter run must pulse its word line")
+    return randoms, held, write_cycle, records
+
+
+def model_measures(period_ns, cells):
+    """Block delays, bitline slopes, held decay, charge sharing and output delays of the model."""
+    randoms, held, write_cycle, records = model_cycles(cells)
+    wl, sae = node(f"wl{MODEL_ROW}"), node("sae")
+    first, last_held = randoms[0], held[-1]
+    lines = ["let sel_opening = 0.1*supply"]
+
+    # delays from the CLK pin
+    def delay(name, cycle, target, edge_kind):
+        start = edge(cycle, period_ns)
+        return [f"meas tran {name} trig v(clk) val=$&half rise=1 td={start - 1:.3f}n targ v({target}) val=$&half {edge_kind}=1 td={start:.3f}n"]
+
+    for cycle in randoms:
+        lines += delay(f"wl_on_c{cycle}", cycle, wl, "rise") + delay(f"sae_c{cycle}", cycle, sae, "rise")
+    lines += delay(f"wl_close_c{first}", first, wl, "fall")
+    for cycle in held:
+        lines += delay(f"sae_c{cycle}", cycle, sae, "rise")
+    lines += delay("wloff", write_cycle, node(f"wl{MODEL_WRITE_ROW}"), "fall")
+
+    # times inside the first read
+    lines.append(f"meas tran open_c{first} when v({wl})=$&half rise=1 {within(first, period_ns)}")
+    lines.append(f"meas tran close_c{first} when v({wl})=$&half fall=1 {within(first, period_ns)}")
+    lines.append(f"meas tran sense_c{first} when v({sae})=$&half rise=1 {within(first, period_ns)}")
+    lines.append(f"meas tran select_c{last_held} when v({node(f'sel{WORDS - 1}')})=$&sel_opening rise=1 {within(last_held, period_ns)}")
+    lines.append(f"meas tran sense_c{last_held} when v({sae})=$&half rise=1 {within(last_held, period_ns)}")
+
+    # pairs and data lines, signed so that the stored bit's direction is positive
+    for bit in range(BITS):
+        sign = 1 if DATA[0] >> bit & 1 else -1
+        lines.append(f"let dline{bit} = v({node(f'xslice{bit}.dl')}) - v({node(f'xslice{bit}.dlb')})")
+        lines.append(f"meas tran raw_read_dl_b{bit} find dline{bit} at=$&sense_c{first}")
+        lines.append(f"let read_dl_b{bit} = {sign}*raw_read_dl_b{bit}")
+        sign = 1 if DATA[WORDS - 1] >> bit & 1 else -1
+        pair = column(bit, WORDS - 1)
+        lines.append(f"let pair{bit} = {sign}*(v({node(f'bl{pair}')}) - v({node(f'blb{pair}')}))")
+        lines.append(f"meas tran pair_close_b{bit} find pair{bit} at=$&close_c{first}")
+        lines.append(f"meas tran pair_open_b{bit} find pair{bit} at=$&select_c{last_held}")
+        lines.append(f"meas tran raw_held_dl_b{bit} find dline{bit} at=$&sense_c{last_held}")
+        lines.append(f"let held_dl_b{bit} = {sign}*raw_held_dl_b{bit}")
+
+    # output delays on the bits that toggle
+    for cycle in randoms[1:] + held:
+        previous = served_reads(records)[served_reads(records).index(cycle) - 1]
+        toggled = records[cycle]["data"] ^ records[previous]["data"]
+        start = edge(cycle, period_ns)
+        for bit in range(BITS):
+            if toggled >> bit & 1:
+                lines.append(f"meas tran sae_dout_c{cycle}_b{bit} trig v({sae}) val=$&half rise=1 td={start:.3f}n "
+                             f"targ v(dout{bit}) val=$&half cross=1 td={start:.3f}n")
+    printed = [f"wl_on_c{cycle}" for cycle in randoms] + [f"sae_c{cycle}" for cycle in randoms + held]
+    printed += [f"wl_close_c{first}", "wloff", f"open_c{first}", f"close_c{first}", f"sense_c{first}",
+                f"select_c{last_held}", f"sense_c{last_held}"]
+    printed += [f"{kind}_b{bit}" for kind in ("read_dl", "pair_close", "pair_open", "held_dl") for bit in range(BITS)]
+    printed += [line.split()[2] for line in lines if line.startswith("meas tran sae_dout_")]
+    return lines + figures(*printed)
+
+
+def write_vectors(name, steps, cells, measured, period_ns):
+    """Inputs of every cycle, the power-up cells and the measured cycles, for the model's testbenches."""
+    lines = [f"# {name} stimulus for the model, typed out by tests/cases/stimulus.py",
+             f"period_ns {period_ns:.4f}", f"first_edge_ns {FIRST_EDGE_NS}", f"input_delay_ns {INPUT_DELAY_NS}",
+             "# cells row word0 word1 word2 word3"]
+    lines += [f"cells {row} " + " ".join(f"{word:x}" for word in cells[row]) for row in range(ROWS)]
+    lines.append("# cycle " + " ".join(INPUT_PINS))
+    lines += [f"cycle {index} " + " ".join(str(levels(step)[pin]) for pin in INPUT_PINS) for index, step in enumerate(steps)]
+    lines += [f"measure {cycle}" for cycle in measured]
+    (HERE / f"{name}.vectors").write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}.vectors: {len(steps)} cycles, {len(measured)} measured")
+
+
 def control(saves, measures, period_ns, stop_ns):
     lines = [".control", f"save vpwr {' '.join(name for name in saves if name != 'vpwr')}", "run",
              "let supply = v(vpwr)[0]", "let half = supply/2", f"let stop = {stop_ns - 0.2:.3f}e-9", f"let period_s = {period_ns:.4f}e-9"]
@@ -644,6 +739,12 @@ def main():
         probes = [node(f"wl{row}") for row in range(ROWS)] + [node(f"{line}{index}") for index in range(16) for line in ("bl", "blb")]
         probes += [node(f"xarray.xr{BURST_ROW}c{index}.q") for index in range(16)]
         write_bench("burst_write", "burst-write stimulus and measures", burst_write_steps(), landing, 10.0, probes, burst_write_measures(10.0, landing))
+
+        write_vectors("access", access_steps(), cells, access_cycles(cells)[0], 10.0)
+        probes = ["clk"] + [f"dout{bit}" for bit in range(BITS)] + [node(name) for name in ["sae", f"wl{MODEL_ROW}", f"wl{MODEL_WRITE_ROW}", f"sel{WORDS - 1}"]]
+        probes += [node(f"xslice{bit}.{line}") for bit in range(BITS) for line in ("dl", "dlb")]
+        probes += [node(f"{line}{column(bit, WORDS - 1)}") for bit in range(BITS) for line in ("bl", "blb")]
+        write_bench("model_params", "model parameter stimulus and measures", model_steps(), held, 10.0, probes, model_measures(10.0, held))
 
         stored = opposite_cells(ENERGY_ROW, DATA)
         write_bench("energy", "read-energy stimulus and measures", energy_steps(), stored, 10.0, ["vpwr", "vvpwr#branch"], energy_measures(10.0, stored))

@@ -1,0 +1,6 @@
+noaburst four-word burst read for the trim search
+
+.include ../host.sp
+.include ../../tests/cases/trim/burst.sp
+.include burst_run.sp
+.end

@@ -1,0 +1,147 @@
+* model parameter stimulus and measures, typed out by tests/cases/stimulus.py
+
+.param period=10.0000n stop_time=95.000n
+vclk clk_source 0 pulse(0 {vdd} 5.0n 0.1n 0.1n 4.9000n 10.0000n)
+vrst_n rst_n_source 0 pwl(0.000n {vdd*0} 7.000n {vdd*0} 7.100n {vdd*1})
+ven en_source 0 pwl(0.000n {vdd*0} 17.000n {vdd*0} 17.100n {vdd*1} 77.000n {vdd*1} 77.100n {vdd*0})
+vwe we_source 0 pwl(0.000n {vdd*0} 67.000n {vdd*0} 67.100n {vdd*1} 77.000n {vdd*1} 77.100n {vdd*0})
+vlast last_source 0 pwl(0.000n {vdd*0} 17.000n {vdd*0} 17.100n {vdd*1} 77.000n {vdd*1} 77.100n {vdd*0})
+vburst_en burst_en_source 0 pwl(0.000n {vdd*1})
+vaddr0 addr0_source 0 pwl(0.000n {vdd*0} 27.000n {vdd*0} 27.100n {vdd*1} 37.000n {vdd*1} 37.100n {vdd*0} 47.000n {vdd*0} 47.100n {vdd*1} 57.000n {vdd*1} 57.100n {vdd*0})
+vaddr1 addr1_source 0 pwl(0.000n {vdd*0} 37.000n {vdd*0} 37.100n {vdd*1} 57.000n {vdd*1} 57.100n {vdd*0})
+vaddr2 addr2_source 0 pwl(0.000n {vdd*0} 67.000n {vdd*0} 67.100n {vdd*1} 77.000n {vdd*1} 77.100n {vdd*0})
+vaddr3 addr3_source 0 pwl(0.000n {vdd*0})
+vaddr4 addr4_source 0 pwl(0.000n {vdd*0} 17.000n {vdd*0} 17.100n {vdd*1} 67.000n {vdd*1} 67.100n {vdd*0})
+vaddr5 addr5_source 0 pwl(0.000n {vdd*0} 67.000n {vdd*0} 67.100n {vdd*1} 77.000n {vdd*1} 77.100n {vdd*0})
+vdin0 din0_source 0 pwl(0.000n {vdd*0} 67.000n {vdd*0} 67.100n {vdd*1} 77.000n {vdd*1} 77.100n {vdd*0})
+vdin1 din1_source 0 pwl(0.000n {vdd*0} 67.000n {vdd*0} 67.100n {vdd*1} 77.000n {vdd*1} 77.100n {vdd*0})
+vdin2 din2_source 0 pwl(0.000n {vdd*0} 67.000n {vdd*0} 67.100n {vdd*1} 77.000n {vdd*1} 77.100n {vdd*0})
+vdin3 din3_source 0 pwl(0.000n {vdd*0} 67.000n {vdd*0} 67.100n {vdd*1} 77.000n {vdd*1} 77.100n {vdd*0})
+
+.ic v(xdut.xcore.xarray.xr0c0.qb)=0 v(xdut.xcore.xarray.xr0c4.q)=0 v(xdut.xcore.xarray.xr0c8.q)=0 v(xdut.xcore.xarray.xr0c12.qb)=0 v(xdut.xcore.xarray.xr0c1.q)=0 v(xdut.xcore.xarray.xr0c5.qb)=0 v(xdut.xcore.xarray.xr0c9.qb)=0 v(xdut.xcore.xarray.xr0c13.q)=0 v(xdut.xcore.xarray.xr0c2.q)=0 v(xdut.xcore.xarray.xr0c6.q)=0 v(xdut.xcore.xarray.xr0c10.qb)=0 v(xdut.xcore.xarray.xr0c14.qb)=0 v(xdut.xcore.xarray.xr0c3.qb)=0 v(xdut.xcore.xarray.xr0c7.qb)=0 v(xdut.xcore.xarray.xr0c11.q)=0 v(xdut.xcore.xarray.xr0c15.q)=0
+.ic v(xdut.xcore.xarray.xr1c0.qb)=0 v(xdut.xcore.xarray.xr1c4.q)=0 v(xdut.xcore.xarray.xr1c8.q)=0 v(xdut.xcore.xarray.xr1c12.qb)=0 v(xdut.xcore.xarray.xr1c1.q)=0 v(xdut.xcore.xarray.xr1c5.qb)=0 v(xdut.xcore.xarray.xr1c9.qb)=0 v(xdut.xcore.xarray.xr1c13.q)=0 v(xdut.xcore.xarray.xr1c2.q)=0 v(xdut.xcore.xarray.xr1c6.q)=0 v(xdut.xcore.xarray.xr1c10.qb)=0 v(xdut.xcore.xarray.xr1c14.qb)=0 v(xdut.xcore.xarray.xr1c3.qb)=0 v(xdut.xcore.xarray.xr1c7.qb)=0 v(xdut.xcore.xarray.xr1c11.q)=0 v(xdut.xcore.xarray.xr1c15.q)=0
+.ic v(xdut.xcore.xarray.xr2c0.qb)=0 v(xdut.xcore.xarray.xr2c4.q)=0 v(xdut.xcore.xarray.xr2c8.q)=0 v(xdut.xcore.xarray.xr2c12.qb)=0 v(xdut.xcore.xarray.xr2c1.q)=0 v(xdut.xcore.xarray.xr2c5.qb)=0 v(xdut.xcore.xarray.xr2c9.qb)=0 v(xdut.xcore.xarray.xr2c13.q)=0 v(xdut.xcore.xarray.xr2c2.q)=0 v(xdut.xcore.xarray.xr2c6.q)=0 v(xdut.xcore.xarray.xr2c10.qb)=0 v(xdut.xcore.xarray.xr2c14.qb)=0 v(xdut.xcore.xarray.xr2c3.qb)=0 v(xdut.xcore.xarray.xr2c7.qb)=0 v(xdut.xcore.xarray.xr2c11.q)=0 v(xdut.xcore.xarray.xr2c15.q)=0
+.ic v(xdut.xcore.xarray.xr3c0.qb)=0 v(xdut.xcore.xarray.xr3c4.q)=0 v(xdut.xcore.xarray.xr3c8.q)=0 v(xdut.xcore.xarray.xr3c12.qb)=0 v(xdut.xcore.xarray.xr3c1.q)=0 v(xdut.xcore.xarray.xr3c5.qb)=0 v(xdut.xcore.xarray.xr3c9.qb)=0 v(xdut.xcore.xarray.xr3c13.q)=0 v(xdut.xcore.xarray.xr3c2.q)=0 v(xdut.xcore.xarray.xr3c6.q)=0 v(xdut.xcore.xarray.xr3c10.qb)=0 v(xdut.xcore.xarray.xr3c14.qb)=0 v(xdut.xcore.xarray.xr3c3.qb)=0 v(xdut.xcore.xarray.xr3c7.qb)=0 v(xdut.xcore.xarray.xr3c11.q)=0 v(xdut.xcore.xarray.xr3c15.q)=0
+.ic v(xdut.xcore.xarray.xr4c0.q)=0 v(xdut.xcore.xarray.xr4c4.qb)=0 v(xdut.xcore.xarray.xr4c8.qb)=0 v(xdut.xcore.xarray.xr4c12.q)=0 v(xdut.xcore.xarray.xr4c1.qb)=0 v(xdut.xcore.xarray.xr4c5.q)=0 v(xdut.xcore.xarray.xr4c9.q)=0 v(xdut.xcore.xarray.xr4c13.qb)=0 v(xdut.xcore.xarray.xr4c2.qb)=0 v(xdut.xcore.xarray.xr4c6.qb)=0 v(xdut.xcore.xarray.xr4c10.q)=0 v(xdut.xcore.xarray.xr4c14.q)=0 v(xdut.xcore.xarray.xr4c3.q)=0 v(xdut.xcore.xarray.xr4c7.q)=0 v(xdut.xcore.xarray.xr4c11.qb)=0 v(xdut.xcore.xarray.xr4c15.qb)=0
+.ic v(xdut.xcore.xarray.xr5c0.qb)=0 v(xdut.xcore.xarray.xr5c4.q)=0 v(xdut.xcore.xarray.xr5c8.q)=0 v(xdut.xcore.xarray.xr5c12.qb)=0 v(xdut.xcore.xarray.xr5c1.q)=0 v(xdut.xcore.xarray.xr5c5.qb)=0 v(xdut.xcore.xarray.xr5c9.qb)=0 v(xdut.xcore.xarray.xr5c13.q)=0 v(xdut.xcore.xarray.xr5c2.q)=0 v(xdut.xcore.xarray.xr5c6.q)=0 v(xdut.xcore.xarray.xr5c10.qb)=0 v(xdut.xcore.xarray.xr5c14.qb)=0 v(xdut.xcore.xarray.xr5c3.qb)=0 v(xdut.xcore.xarray.xr5c7.qb)=0 v(xdut.xcore.xarray.xr5c11.q)=0 v(xdut.xcore.xarray.xr5c15.q)=0
+.ic v(xdut.xcore.xarray.xr6c0.qb)=0 v(xdut.xcore.xarray.xr6c4.q)=0 v(xdut.xcore.xarray.xr6c8.q)=0 v(xdut.xcore.xarray.xr6c12.qb)=0 v(xdut.xcore.xarray.xr6c1.q)=0 v(xdut.xcore.xarray.xr6c5.qb)=0 v(xdut.xcore.xarray.xr6c9.qb)=0 v(xdut.xcore.xarray.xr6c13.q)=0 v(xdut.xcore.xarray.xr6c2.q)=0 v(xdut.xcore.xarray.xr6c6.q)=0 v(xdut.xcore.xarray.xr6c10.qb)=0 v(xdut.xcore.xarray.xr6c14.qb)=0 v(xdut.xcore.xarray.xr6c3.qb)=0 v(xdut.xcore.xarray.xr6c7.qb)=0 v(xdut.xcore.xarray.xr6c11.q)=0 v(xdut.xcore.xarray.xr6c15.q)=0
+.ic v(xdut.xcore.xarray.xr7c0.qb)=0 v(xdut.xcore.xarray.xr7c4.q)=0 v(xdut.xcore.xarray.xr7c8.q)=0 v(xdut.xcore.xarray.xr7c12.qb)=0 v(xdut.xcore.xarray.xr7c1.q)=0 v(xdut.xcore.xarray.xr7c5.qb)=0 v(xdut.xcore.xarray.xr7c9.qb)=0 v(xdut.xcore.xarray.xr7c13.q)=0 v(xdut.xcore.xarray.xr7c2.q)=0 v(xdut.xcore.xarray.xr7c6.q)=0 v(xdut.xcore.xarray.xr7c10.qb)=0 v(xdut.xcore.xarray.xr7c14.qb)=0 v(xdut.xcore.xarray.xr7c3.qb)=0 v(xdut.xcore.xarray.xr7c7.qb)=0 v(xdut.xcore.xarray.xr7c11.q)=0 v(xdut.xcore.xarray.xr7c15.q)=0
+.ic v(xdut.xcore.xarray.xr8c0.qb)=0 v(xdut.xcore.xarray.xr8c4.q)=0 v(xdut.xcore.xarray.xr8c8.q)=0 v(xdut.xcore.xarray.xr8c12.qb)=0 v(xdut.xcore.xarray.xr8c1.q)=0 v(xdut.xcore.xarray.xr8c5.qb)=0 v(xdut.xcore.xarray.xr8c9.qb)=0 v(xdut.xcore.xarray.xr8c13.q)=0 v(xdut.xcore.xarray.xr8c2.q)=0 v(xdut.xcore.xarray.xr8c6.q)=0 v(xdut.xcore.xarray.xr8c10.qb)=0 v(xdut.xcore.xarray.xr8c14.qb)=0 v(xdut.xcore.xarray.xr8c3.qb)=0 v(xdut.xcore.xarray.xr8c7.qb)=0 v(xdut.xcore.xarray.xr8c11.q)=0 v(xdut.xcore.xarray.xr8c15.q)=0
+.ic v(xdut.xcore.xarray.xr9c0.qb)=0 v(xdut.xcore.xarray.xr9c4.q)=0 v(xdut.xcore.xarray.xr9c8.q)=0 v(xdut.xcore.xarray.xr9c12.qb)=0 v(xdut.xcore.xarray.xr9c1.q)=0 v(xdut.xcore.xarray.xr9c5.qb)=0 v(xdut.xcore.xarray.xr9c9.qb)=0 v(xdut.xcore.xarray.xr9c13.q)=0 v(xdut.xcore.xarray.xr9c2.q)=0 v(xdut.xcore.xarray.xr9c6.q)=0 v(xdut.xcore.xarray.xr9c10.qb)=0 v(xdut.xcore.xarray.xr9c14.qb)=0 v(xdut.xcore.xarray.xr9c3.qb)=0 v(xdut.xcore.xarray.xr9c7.qb)=0 v(xdut.xcore.xarray.xr9c11.q)=0 v(xdut.xcore.xarray.xr9c15.q)=0
+.ic v(xdut.xcore.xarray.xr10c0.qb)=0 v(xdut.xcore.xarray.xr10c4.q)=0 v(xdut.xcore.xarray.xr10c8.q)=0 v(xdut.xcore.xarray.xr10c12.qb)=0 v(xdut.xcore.xarray.xr10c1.q)=0 v(xdut.xcore.xarray.xr10c5.qb)=0 v(xdut.xcore.xarray.xr10c9.qb)=0 v(xdut.xcore.xarray.xr10c13.q)=0 v(xdut.xcore.xarray.xr10c2.q)=0 v(xdut.xcore.xarray.xr10c6.q)=0 v(xdut.xcore.xarray.xr10c10.qb)=0 v(xdut.xcore.xarray.xr10c14.qb)=0 v(xdut.xcore.xarray.xr10c3.qb)=0 v(xdut.xcore.xarray.xr10c7.qb)=0 v(xdut.xcore.xarray.xr10c11.q)=0 v(xdut.xcore.xarray.xr10c15.q)=0
+.ic v(xdut.xcore.xarray.xr11c0.qb)=0 v(xdut.xcore.xarray.xr11c4.q)=0 v(xdut.xcore.xarray.xr11c8.q)=0 v(xdut.xcore.xarray.xr11c12.qb)=0 v(xdut.xcore.xarray.xr11c1.q)=0 v(xdut.xcore.xarray.xr11c5.qb)=0 v(xdut.xcore.xarray.xr11c9.qb)=0 v(xdut.xcore.xarray.xr11c13.q)=0 v(xdut.xcore.xarray.xr11c2.q)=0 v(xdut.xcore.xarray.xr11c6.q)=0 v(xdut.xcore.xarray.xr11c10.qb)=0 v(xdut.xcore.xarray.xr11c14.qb)=0 v(xdut.xcore.xarray.xr11c3.qb)=0 v(xdut.xcore.xarray.xr11c7.qb)=0 v(xdut.xcore.xarray.xr11c11.q)=0 v(xdut.xcore.xarray.xr11c15.q)=0
+.ic v(xdut.xcore.xarray.xr12c0.qb)=0 v(xdut.xcore.xarray.xr12c4.q)=0 v(xdut.xcore.xarray.xr12c8.q)=0 v(xdut.xcore.xarray.xr12c12.qb)=0 v(xdut.xcore.xarray.xr12c1.q)=0 v(xdut.xcore.xarray.xr12c5.qb)=0 v(xdut.xcore.xarray.xr12c9.qb)=0 v(xdut.xcore.xarray.xr12c13.q)=0 v(xdut.xcore.xarray.xr12c2.q)=0 v(xdut.xcore.xarray.xr12c6.q)=0 v(xdut.xcore.xarray.xr12c10.qb)=0 v(xdut.xcore.xarray.xr12c14.qb)=0 v(xdut.xcore.xarray.xr12c3.qb)=0 v(xdut.xcore.xarray.xr12c7.qb)=0 v(xdut.xcore.xarray.xr12c11.q)=0 v(xdut.xcore.xarray.xr12c15.q)=0
+.ic v(xdut.xcore.xarray.xr13c0.qb)=0 v(xdut.xcore.xarray.xr13c4.q)=0 v(xdut.xcore.xarray.xr13c8.q)=0 v(xdut.xcore.xarray.xr13c12.qb)=0 v(xdut.xcore.xarray.xr13c1.q)=0 v(xdut.xcore.xarray.xr13c5.qb)=0 v(xdut.xcore.xarray.xr13c9.qb)=0 v(xdut.xcore.xarray.xr13c13.q)=0 v(xdut.xcore.xarray.xr13c2.q)=0 v(xdut.xcore.xarray.xr13c6.q)=0 v(xdut.xcore.xarray.xr13c10.qb)=0 v(xdut.xcore.xarray.xr13c14.qb)=0 v(xdut.xcore.xarray.xr13c3.qb)=0 v(xdut.xcore.xarray.xr13c7.qb)=0 v(xdut.xcore.xarray.xr13c11.q)=0 v(xdut.xcore.xarray.xr13c15.q)=0
+.ic v(xdut.xcore.xarray.xr14c0.qb)=0 v(xdut.xcore.xarray.xr14c4.q)=0 v(xdut.xcore.xarray.xr14c8.q)=0 v(xdut.xcore.xarray.xr14c12.qb)=0 v(xdut.xcore.xarray.xr14c1.q)=0 v(xdut.xcore.xarray.xr14c5.qb)=0 v(xdut.xcore.xarray.xr14c9.qb)=0 v(xdut.xcore.xarray.xr14c13.q)=0 v(xdut.xcore.xarray.xr14c2.q)=0 v(xdut.xcore.xarray.xr14c6.q)=0 v(xdut.xcore.xarray.xr14c10.qb)=0 v(xdut.xcore.xarray.xr14c14.qb)=0 v(xdut.xcore.xarray.xr14c3.qb)=0 v(xdut.xcore.xarray.xr14c7.qb)=0 v(xdut.xcore.xarray.xr14c11.q)=0 v(xdut.xcore.xarray.xr14c15.q)=0
+.ic v(xdut.xcore.xarray.xr15c0.qb)=0 v(xdut.xcore.xarray.xr15c4.q)=0 v(xdut.xcore.xarray.xr15c8.q)=0 v(xdut.xcore.xarray.xr15c12.qb)=0 v(xdut.xcore.xarray.xr15c1.q)=0 v(xdut.xcore.xarray.xr15c5.qb)=0 v(xdut.xcore.xarray.xr15c9.qb)=0 v(xdut.xcore.xarray.xr15c13.q)=0 v(xdut.xcore.xarray.xr15c2.q)=0 v(xdut.xcore.xarray.xr15c6.q)=0 v(xdut.xcore.xarray.xr15c10.qb)=0 v(xdut.xcore.xarray.xr15c14.qb)=0 v(xdut.xcore.xarray.xr15c3.qb)=0 v(xdut.xcore.xarray.xr15c7.qb)=0 v(xdut.xcore.xarray.xr15c11.q)=0 v(xdut.xcore.xarray.xr15c15.q)=0
+
+.tran 0.1n 95.000n
+.control
+save vpwr clk dout0 dout1 dout2 dout3 xdut.xcore.sae xdut.xcore.wl4 xdut.xcore.wl9 xdut.xcore.sel3 xdut.xcore.xslice0.dl xdut.xcore.xslice0.dlb xdut.xcore.xslice1.dl xdut.xcore.xslice1.dlb xdut.xcore.xslice2.dl xdut.xcore.xslice2.dlb xdut.xcore.xslice3.dl xdut.xcore.xslice3.dlb xdut.xcore.bl3 xdut.xcore.blb3 xdut.xcore.bl7 xdut.xcore.blb7 xdut.xcore.bl11 xdut.xcore.blb11 xdut.xcore.bl15 xdut.xcore.blb15
+run
+let supply = v(vpwr)[0]
+let half = supply/2
+let stop = 94.800e-9
+let period_s = 10.0000e-9
+let sel_opening = 0.1*supply
+meas tran wl_on_c2 trig v(clk) val=$&half rise=1 td=24.000n targ v(xdut.xcore.wl4) val=$&half rise=1 td=25.000n
+meas tran sae_c2 trig v(clk) val=$&half rise=1 td=24.000n targ v(xdut.xcore.sae) val=$&half rise=1 td=25.000n
+meas tran wl_on_c6 trig v(clk) val=$&half rise=1 td=64.000n targ v(xdut.xcore.wl4) val=$&half rise=1 td=65.000n
+meas tran sae_c6 trig v(clk) val=$&half rise=1 td=64.000n targ v(xdut.xcore.sae) val=$&half rise=1 td=65.000n
+meas tran wl_close_c2 trig v(clk) val=$&half rise=1 td=24.000n targ v(xdut.xcore.wl4) val=$&half fall=1 td=25.000n
+meas tran sae_c3 trig v(clk) val=$&half rise=1 td=34.000n targ v(xdut.xcore.sae) val=$&half rise=1 td=35.000n
+meas tran sae_c4 trig v(clk) val=$&half rise=1 td=44.000n targ v(xdut.xcore.sae) val=$&half rise=1 td=45.000n
+meas tran sae_c5 trig v(clk) val=$&half rise=1 td=54.000n targ v(xdut.xcore.sae) val=$&half rise=1 td=55.000n
+meas tran wloff trig v(clk) val=$&half rise=1 td=74.000n targ v(xdut.xcore.wl9) val=$&half fall=1 td=75.000n
+meas tran open_c2 when v(xdut.xcore.wl4)=$&half rise=1 from=25.000n to=35.000n
+meas tran close_c2 when v(xdut.xcore.wl4)=$&half fall=1 from=25.000n to=35.000n
+meas tran sense_c2 when v(xdut.xcore.sae)=$&half rise=1 from=25.000n to=35.000n
+meas tran select_c5 when v(xdut.xcore.sel3)=$&sel_opening rise=1 from=55.000n to=65.000n
+meas tran sense_c5 when v(xdut.xcore.sae)=$&half rise=1 from=55.000n to=65.000n
+let dline0 = v(xdut.xcore.xslice0.dl) - v(xdut.xcore.xslice0.dlb)
+meas tran raw_read_dl_b0 find dline0 at=$&sense_c2
+let read_dl_b0 = -1*raw_read_dl_b0
+let pair0 = -1*(v(xdut.xcore.bl3) - v(xdut.xcore.blb3))
+meas tran pair_close_b0 find pair0 at=$&close_c2
+meas tran pair_open_b0 find pair0 at=$&select_c5
+meas tran raw_held_dl_b0 find dline0 at=$&sense_c5
+let held_dl_b0 = -1*raw_held_dl_b0
+let dline1 = v(xdut.xcore.xslice1.dl) - v(xdut.xcore.xslice1.dlb)
+meas tran raw_read_dl_b1 find dline1 at=$&sense_c2
+let read_dl_b1 = 1*raw_read_dl_b1
+let pair1 = -1*(v(xdut.xcore.bl7) - v(xdut.xcore.blb7))
+meas tran pair_close_b1 find pair1 at=$&close_c2
+meas tran pair_open_b1 find pair1 at=$&select_c5
+meas tran raw_held_dl_b1 find dline1 at=$&sense_c5
+let held_dl_b1 = -1*raw_held_dl_b1
+let dline2 = v(xdut.xcore.xslice2.dl) - v(xdut.xcore.xslice2.dlb)
+meas tran raw_read_dl_b2 find dline2 at=$&sense_c2
+let read_dl_b2 = 1*raw_read_dl_b2
+let pair2 = 1*(v(xdut.xcore.bl11) - v(xdut.xcore.blb11))
+meas tran pair_close_b2 find pair2 at=$&close_c2
+meas tran pair_open_b2 find pair2 at=$&select_c5
+meas tran raw_held_dl_b2 find dline2 at=$&sense_c5
+let held_dl_b2 = 1*raw_held_dl_b2
+let dline3 = v(xdut.xcore.xslice3.dl) - v(xdut.xcore.xslice3.dlb)
+meas tran raw_read_dl_b3 find dline3 at=$&sense_c2
+let read_dl_b3 = -1*raw_read_dl_b3
+let pair3 = 1*(v(xdut.xcore.bl15) - v(xdut.xcore.blb15))
+meas tran pair_close_b3 find pair3 at=$&close_c2
+meas tran pair_open_b3 find pair3 at=$&select_c5
+meas tran raw_held_dl_b3 find dline3 at=$&sense_c5
+let held_dl_b3 = 1*raw_held_dl_b3
+meas tran sae_dout_c6_b1 trig v(xdut.xcore.sae) val=$&half rise=1 td=65.000n targ v(dout1) val=$&half cross=1 td=65.000n
+meas tran sae_dout_c6_b3 trig v(xdut.xcore.sae) val=$&half rise=1 td=65.000n targ v(dout3) val=$&half cross=1 td=65.000n
+meas tran sae_dout_c3_b0 trig v(xdut.xcore.sae) val=$&half rise=1 td=35.000n targ v(dout0) val=$&half cross=1 td=35.000n
+meas tran sae_dout_c3_b1 trig v(xdut.xcore.sae) val=$&half rise=1 td=35.000n targ v(dout1) val=$&half cross=1 td=35.000n
+meas tran sae_dout_c3_b2 trig v(xdut.xcore.sae) val=$&half rise=1 td=35.000n targ v(dout2) val=$&half cross=1 td=35.000n
+meas tran sae_dout_c3_b3 trig v(xdut.xcore.sae) val=$&half rise=1 td=35.000n targ v(dout3) val=$&half cross=1 td=35.000n
+meas tran sae_dout_c4_b1 trig v(xdut.xcore.sae) val=$&half rise=1 td=45.000n targ v(dout1) val=$&half cross=1 td=45.000n
+meas tran sae_dout_c4_b3 trig v(xdut.xcore.sae) val=$&half rise=1 td=45.000n targ v(dout3) val=$&half cross=1 td=45.000n
+meas tran sae_dout_c5_b0 trig v(xdut.xcore.sae) val=$&half rise=1 td=55.000n targ v(dout0) val=$&half cross=1 td=55.000n
+meas tran sae_dout_c5_b1 trig v(xdut.xcore.sae) val=$&half rise=1 td=55.000n targ v(dout1) val=$&half cross=1 td=55.000n
+meas tran sae_dout_c5_b2 trig v(xdut.xcore.sae) val=$&half rise=1 td=55.000n targ v(dout2) val=$&half cross=1 td=55.000n
+meas tran sae_dout_c5_b3 trig v(xdut.xcore.sae) val=$&half rise=1 td=55.000n targ v(dout3) val=$&half cross=1 td=55.000n
+echo wl_on_c2 = $&wl_on_c2
+echo wl_on_c6 = $&wl_on_c6
+echo sae_c2 = $&sae_c2
+echo sae_c6 = $&sae_c6
+echo sae_c3 = $&sae_c3
+echo sae_c4 = $&sae_c4
+echo sae_c5 = $&sae_c5
+echo wl_close_c2 = $&wl_close_c2
+echo wloff = $&wloff
+echo open_c2 = $&open_c2
+echo close_c2 = $&close_c2
+echo sense_c2 = $&sense_c2
+echo select_c5 = $&select_c5
+echo sense_c5 = $&sense_c5
+echo read_dl_b0 = $&read_dl_b0
+echo read_dl_b1 = $&read_dl_b1
+echo read_dl_b2 = $&read_dl_b2
+echo read_dl_b3 = $&read_dl_b3
+echo pair_close_b0 = $&pair_close_b0
+echo pair_close_b1 = $&pair_close_b1
+echo pair_close_b2 = $&pair_close_b2
+echo pair_close_b3 = $&pair_close_b3
+echo pair_open_b0 = $&pair_open_b0
+echo pair_open_b1 = $&pair_open_b1
+echo pair_open_b2 = $&pair_open_b2
+echo pair_open_b3 = $&pair_open_b3
+echo held_dl_b0 = $&held_dl_b0
+echo held_dl_b1 = $&held_dl_b1
+echo held_dl_b2 = $&held_dl_b2
+echo held_dl_b3 = $&held_dl_b3
+echo sae_dout_c6_b1 = $&sae_dout_c6_b1
+echo sae_dout_c6_b3 = $&sae_dout_c6_b3
+echo sae_dout_c3_b0 = $&sae_dout_c3_b0
+echo sae_dout_c3_b1 = $&sae_dout_c3_b1
+echo sae_dout_c3_b2 = $&sae_dout_c3_b2
+echo sae_dout_c3_b3 = $&sae_dout_c3_b3
+echo sae_dout_c4_b1 = $&sae_dout_c4_b1
+echo sae_dout_c4_b3 = $&sae_dout_c4_b3
+echo sae_dout_c5_b0 = $&sae_dout_c5_b0
+echo sae_dout_c5_b1 = $&sae_dout_c5_b1
+echo sae_dout_c5_b2 = $&sae_dout_c5_b2
+echo sae_dout_c5_b3 = $&sae_dout_c5_b3
+.endc

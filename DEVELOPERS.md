@@ -9,7 +9,10 @@ This guide is for you if you change the circuits, benches or scripts of noaburst
 | cells/ | leaf cells as xschem schematics and symbols, one cell a file |
 | spice/ | hand-written SPICE above the leaves, and array.py, which types out array.sp |
 | rtl/ | the burst controller and its d_cosim wrapper |
-| bench/ | one ngspice deck for each figure of the specification, the host around the macro, and pattern_check.py |
+| model/ | the real-number model of the macro |
+| flow/ | the controller's OpenROAD flow script, constraints and report reader |
+| bench/ | one ngspice deck for each figure of the specification, the host around the macro, pattern_check.py, and macro_deck.py for the command benches |
+| bench/model/, bench/trim/, bench/controller/ | the model bench and the model's testbenches, the production trim search, the controller bench and reset test |
 | bench/block/ | block benches used while sizing, run by hand with their own configurations |
 | tests/cases/ | stimulus and expected data, typed out by stimulus.py and committed beside it |
 | tests/ | unit tests of the project's own measurement code |
@@ -24,13 +27,17 @@ This guide is for you if you change the circuits, benches or scripts of noaburst
 
 which leaves its deck and log under build/signoff/. A whole `signoff run` takes most of an hour on two cores, so start it in the background. The block benches run with, for example, `signoff run bench/block/read.toml`.
 
+## Command benches
+
+The model, trim and flow benches are commands that signoff runs. The model and trim benches list the cells they simulate in `cell`, so that signoff writes them with the corner's models into `$SIGNOFF_NETLIST`, and bench/macro_deck.py builds a whole-macro deck from a bench deck, the header and that netlist. Never write a .spiceinit into a command's run folder: ngspice would read it in place of signoff's start-up file, which sets the kit's HSPICE compatibility, and the results change (doc/notes, Start-up file of the command benches).
+
 ## Stimulus
 
 Every whole-macro bench reads its stimulus and measures from tests/cases/. Edit tests/cases/stimulus.py and run `make cases`, then commit the generator and its output together. `make test` fails when the committed files differ from what the generator writes.
 
 ## Measurement code
 
-A measurement that the project computes outside ngspice is product code. At present that is bench/pattern_check.py, which compares every read word with the written data and checks the differential at sense enable. Each such script has unit tests in tests/ that must include:
+A measurement that the project computes outside ngspice is product code: bench/pattern_check.py, which compares every read word with the written data and checks the differential at sense enable, bench/model/model_bench.py, which turns the parameter run into the model's parameters and its error, bench/trim/trim_measure.py, which judges each trim code, bench/macro_deck.py, and the flow's report reader. Each such script has unit tests in tests/ that must include:
 
 - a signal with a known answer, tight enough to catch a factor of 2, a swapped edge or a wrong sign,
 - unequal values in both orders wherever the script picks a worst case,

@@ -85,7 +85,7 @@ The extraction puts 22 to 27 fF of wire on each bitline and about 22 fF on each 
 | Port | Direction | Function |
 | --- | --- | --- |
 | CLK | input | The rising edge starts every operation. |
-| RST_N | input | Asynchronous reset of the controller, active low. |
+| RST_N | input | Asynchronous reset of the controller, active low. A reset discards parked words without landing them. |
 | EN | input | Access enable. |
 | WE | input | 1 for a write. |
 | LAST | input | With WE, 1 commits the row in this cycle and 0 parks the word on its bitlines. |
@@ -97,13 +97,22 @@ The extraction puts 22 to 27 fF of wire on each bitline and about 22 fF on each 
 | TRIM[2:0] | input | Sense-enable delay code, 0 fastest, static. |
 | VPWR, VGND | supply | 1.62 to 1.98 V. |
 
-Inputs change 2 ns after the rising edge of CLK in every bench. The macro decodes the next access while CLK is low and latches the decision at the rising edge, so inputs must be stable before that edge.
+The macro decodes the next access while CLK is low and latches the decision at the rising edge, so each input must be stable from its setup time before that edge until its hold time after it.
+
+| Pins | Setup (ns) | Hold (ns) |
+| --- | --- | --- |
+| EN, WE, LAST, BURST_EN, ADDR[5:0], RST_N | 5.36 (ss) | -0.23 (ff) |
+| DIN[3:0] | -0.24 (ff) | 0.67 (ss) |
+
+Both are referred to the CLK pin and are the worse of ss (1.62 V, -40 C) and ff (1.98 V, 125 C). The decision latches, behind the macro's two clock buffers, need 0.14 ns of setup and 0.39 ns of hold at ss, and 0.02 ns and 0.19 ns at ff (`make interface-timing`, transistor netlist). The control pins add the routed controller's slowest input-to-decision delay, 5.21 ns at the slow corner with a 5% derate, to the setup, and take its fastest, 0.42 ns at the fast corner, from the hold (`make flow`). A host that launches DIN from a dfxtp_1 on the rising edge of CLK misses the DIN hold by up to 0.15 ns (its clock-to-output is 0.55 ns at ss), so it must delay DIN. Every bench changes the inputs 2 ns after the rising edge.
 
 ## Using the macro
 
 A read of the row that was last pulsed, within three cycles of that pulse, is served from the bitlines (a held read). Each column is sensed once, so a second read of a sensed column takes a pulse, and a read of the word that DOUT already holds (same address, BURST_EN high, no write to it since) is served from DOUT with no analog action. Writes with LAST low park their words on the bitlines, and the row lands with one word-line pulse at the first idle cycle, at a write with LAST high, or at the third cycle after the first parked word. An access to another row while words are parked, or an access with BURST_EN low while words are parked, gets READY low: the macro lands the parked words in that cycle, and you must present the same access again at the next edge. Before you stop CLK, hold BURST_EN low for one cycle, which lands any parked words and closes the row. BURST_EN high assumes that CLK runs at 100 MHz.
 
-The trim code is set by the committed file bench/trim_code.sp (code 2), chosen at tt from the hold and pattern runs. The production trim search is not built yet.
+The trim code is set by bench/trim_code.sp, which `make trim` writes from the production trim search. At tt, 1.8 V and 27 C the search runs a four-word burst read at codes 0 upward and takes the first code that reads with no error and keeps at least 150 mV on the fourth word at SAE, plus one guard step. Code 0 reads right but keeps 133 mV, code 1 keeps 280 mV, so the code is 2. Every corner's benches run with it, and the row trim_code_change fails CI when the committed code differs from the search's.
+
+A reset discards parked words without landing them, and forgets the word on DOUT. The datasheet, doc/datasheet.md, describes the macro for its users, with a timing diagram and every figure by corner.
 
 The circuit design, the cycle and the operations table are in noaburst circuit design, the review table in Design review, and the design failures met on the way in short notes, all under doc/.
 

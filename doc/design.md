@@ -115,6 +115,21 @@ The word on DOUT is that of the last read with READY high. A write to that word,
 
 A rewrite of a parked word drops that column's HOLD for its drive. HOLD is gated with RST_N, so it is low while RST_N is low from power-up, and a reset discards parked words without landing them. A cycle with BURST_EN low ends with no open row and no held or parked column.
 
+## Real-number model
+
+model/noaburst_model.sv is the macro's view for chip simulation. It has the macro's ports without the supplies, instantiates the controller's RTL unchanged, and carries out each decision in real numbers at the decision latches' edge. It reads its parameters at time zero from the file named by the plusarg `+noaburst_params`, and stops if one of its twenty parameters is missing.
+
+Each bitline pair is precharged, held (its low line developed by a pulse), parked (driven to full rail by a write) or unknown. The keeper holds the high line of a held pair at VDD, so the pair is described by its low line alone:
+
+| Interval | Low line |
+| --- | --- |
+| word line open, from t_open to t_close | V_start - slope_v_per_ns (t - t_open) |
+| after the close | V_start - slope_v_per_ns (t_close - t_open) + decay_v_per_ns (t - t_close) |
+
+V_start is VDD for a precharged pair. The word line opens clk_to_wl_ns after the edge and closes clk_to_wl_close_read_ns after it for a read that lands nothing, or clk_to_wloff_ns after it for every other pulse. A pulse writes every parked pair into the row, and a held pair whose differential points against the cell by more than VDD/2 overwrites it. A random read senses at clk_to_sae_ns for its trim code with a data-line differential of read_slope_v_per_ns (t_SAE - t_open), because its pair develops through the open mux. A held read senses at clk_to_held_sae_ns with share (VDD - V_low) on the data lines. A differential under sense_threshold_v (40 mV, the pattern check's bit-error threshold) gives X on that bit of DOUT, so a held read of a decayed pair shows. DOUT follows SAE by sae_to_dout_ns or held_sae_to_dout_ns.
+
+The model bench (bench/model/model_bench.py, run by signoff at every corner) takes these parameters from transistor runs at the corner. A whole-macro run of bench/model_params.sp (a random read, three held reads and a random read of row 4, whose column holds the opposite data in every other row, then a write pulse on row 9) gives the delays from the CLK pin, the slopes, the decay from the close to the third held read's select, and the data lines' share. The delay chain's block bench gives the step between trim codes, which the model adds to the committed code's SAE delay. The bench then runs the access bench's deck on the transistors and its stimulus (tests/cases/access.vectors) on the model in Icarus, and prints the model's error on the access time.
+
 ## Slice layout
 
 The I/O slice is drawn by layout/slice.tcl, a Magic script that paints every transistor of the slice's five cells in twenty rows, with gates alternately up and down, and joins each terminal to a metal2 track of its net in the channel beside its row. Nets whose tracks do not overlap share a track. A net's tracks are joined by a vertical column: the bitlines and data lines run on metal4, the bitlines 1.4 um apart, over metal3 columns kept free for their vias, and every other net runs on metal3 at a 0.7 um pitch. The sense amplifier's input pair is split into two 1.2/0.42 fingers a side in an ABBA row, with the tail device between the halves and DL and DLB in columns mirrored about the pair's centre. `make layout` builds build/layout/slice.gds, and layout/plot.py draws doc/slice_layout.png from it.

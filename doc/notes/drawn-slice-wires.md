@@ -18,6 +18,8 @@ The slice's own bench, slice_hold, gives 188 to 220 mV on the fourth word of a b
 2. The bitlines and data lines moved to metal4, the bitlines 1.4 um apart, nets that do not overlap share a metal2 track, and the amplifier's tail device moved into the input pair's row. The slice shrank from 2365 to 2095 um2 and the wire on each bitline fell to 22 to 27 fF (run: `signoff run signoff/slice.toml`). The macro still misreads, as listed above (run: `make macro-slice`).
 3. With the precharge pull-ups widened from 1.0/0.25 to 2.0/0.25 in the cell (not committed), the read after the landing came out right at ss and sf, but not at fs, and the hold bench still read wrong bits at three corners (dv4_mv -456 to 174 mV). access.tcq_ns rose to 5.78 ns at ss on the drawn slice, and to 5.05 ns at ss on the schematic slice, which then also missed the row: the wider pull-ups load PCB, and every read's word line waits for PCB at the far end of its line (runs: `signoff sim bench/extra/macro_slice.toml` access at ss, sf and fs and hold at every corner, and `signoff sim signoff/noaburst.toml access --corner ss`, all with the wider cell).
 
+The model bench run through the four extracted slices (`make model-slice`, bench/extra/macro_slice.toml, at tt and ss) takes no parameters either. In its parameter run DOUT bit 0 does not change in the third held read and bit 3 does not change in the random read that follows, so the SAE to DOUT measures find their crossings a cycle later (10.7 ns) or none at all, and the bench fails. The model's parameters and its agreement with the transistors therefore come from the schematic slice only.
+
 ## Fix
 
 Not done yet. A fourth attempt would take the slice's wire off the lines rather than drive it harder: the keepers moved to the far end of the bitlines, where the array's own wire already reaches, so that the slice's bitlines run only through the precharge and the mux; the sense amplifier drawn as one compact block beside the write driver, with OUTL, OUTR, Q and QB a few um long; and then the precharge window, the PCB and SAE drivers and the output NOR sized again against the extracted loads. Until then the whole-macro rows are signed off on the schematic slice with its estimated wires, and signoff/pending says so.
