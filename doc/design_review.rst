@@ -232,3 +232,33 @@ Running the benches on the extracted slice found the cases below. L1 and L4 are 
      - misses a failure
      - slice_hold carries three more extracted slices on the shared lines, with their bitlines on VDD.
      - slice_hold at every corner. Met: it then failed at three corners (8.6 to 166 mV) until L1 was fixed.
+
+Findings from the model and the controller's flow
+-------------------------------------------------
+
+The model bench, the controller's flow and the interface bench found the cases below. C1 is fixed, C2 is written in the port tables, and C3 belongs to drawn_slice_in_macro in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - C1
+     - The d_cosim delay set to the routed controller's slowest clock-to-decision delay at the slow corner, 5.97 ns, at every corner: at tt the register path's intermediate decision passes the open decision latches, the held read costs 1.82 pJ and the burst ratio is 0.608. line_overshoot at fs moved between 96.6 and 103.9 mV with that delay.
+     - breaks read_energy_ratio
+     - Each corner takes the flow's clock-to-decision delay at its own supply: slow Liberty at 1.62 V, typical at 1.8 V, fast at 1.98 V (doc/notes, Controller delay and read energy).
+     - energy at tt (0.597) and pattern at every corner in the sign-off run, and ``make hold-race`` with the fastest delay at ff (0 bit errors, 34 words). Met.
+   * - C2
+     - A host that launches DIN from a dfxtp_1 on the rising edge of CLK: the DIN flops behind the macro's clock buffers and clock gate hold for 0.67 ns at ss, and the host flop's clock-to-output is 0.55 ns.
+     - loses write data
+     - None in the macro. The README's port table and the datasheet give the hold, and the host must delay DIN.
+     - ``make interface-timing`` at ss and ff. Written down, not fixed.
+   * - C3
+     - The model bench with the four extracted slices (``make model-slice``) at tt and ss: DOUT does not follow SAE in the third held read and in the following random read, so no SAE to DOUT delay can be measured.
+     - breaks the model's parameters
+     - As for L2 and L3.
+     - ``make model-slice``. Open, with drawn_slice_in_macro.

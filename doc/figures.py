@@ -39,6 +39,8 @@ def figures_of(signoff_dir, bench, corner):
     raise SystemExit(f"figures: no log of {bench} at {corner} under {signoff_dir}")
 
 
+# The PNGs in doc/ are written by this script from the sign-off run that the datasheet names.
+
 def burst_read(raw, png):
     """Bitlines, data lines, word line and SAE over a random read and three held reads."""
     waves = read_raw(raw)
@@ -96,7 +98,8 @@ def access_by_corner(signoff_dir, png):
     axis.axhline(5.0, color="red", linestyle=":", label="limit, 5 ns")
     axis.set_xticks(positions, CORNERS)
     axis.set_ylabel("CLK to DOUT (ns)")
-    axis.legend(fontsize=7)
+    axis.set_ylim(0, 6.5)
+    axis.legend(fontsize=7, loc="upper center", ncol=3)
     axis.grid(alpha=0.3, axis="y")
     figure.tight_layout()
     figure.savefig(png, dpi=90)

@@ -4,6 +4,7 @@
 * Each corner takes the routed controller's slowest clock-to-decision delay at its own
 * supply (flow/run.sh, 5% derate), less the bridges' 60 ps: 6.02 ns with the slow Liberty
 * at 1.62 V, 2.62 ns with the typical one at 1.8 V, 1.63 ns with the fast one at 1.98 V.
+* The flow is not repeatable to the picosecond: a later run gave 5.91, 2.63 and 1.64 ns.
 * The slow figure at 1.8 V would put the register path's decision into the latches' open
 * phase, where the intermediate decision toggles the latched levels and adds energy that a
 * typical controller never spends. A corner can set control_delay in its params.

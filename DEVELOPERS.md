@@ -31,6 +31,10 @@ which leaves its deck and log under build/signoff/. A whole `signoff run` takes 
 
 The model, trim and flow benches are commands that signoff runs. The model and trim benches list the cells they simulate in `cell`, so that signoff writes them with the corner's models into `$SIGNOFF_NETLIST`, and bench/macro_deck.py builds a whole-macro deck from a bench deck, the header and that netlist. Never write a .spiceinit into a command's run folder: ngspice would read it in place of signoff's start-up file, which sets the kit's HSPICE compatibility, and the results change (doc/notes, Start-up file of the command benches).
 
+## Datasheet plots
+
+doc/figures.py draws the datasheet's PNGs from a sign-off run's folder, for example `python3 doc/figures.py build/signoff/noaburst`. It needs matplotlib, which CI does not install, because the plots are committed. It reads the model bench's waveforms at tt (params.raw) and the energy, access and model figures of that run.
+
 ## Stimulus
 
 Every whole-macro bench reads its stimulus and measures from tests/cases/. Edit tests/cases/stimulus.py and run `make cases`, then commit the generator and its output together. `make test` fails when the committed files differ from what the generator writes.

@@ -31,43 +31,59 @@ noaburst is a 256-bit 6T SRAM hard macro on SKY130 for the sample buffers of a r
 
 ## Results
 
-Every figure in the first two tables comes from transistor-level simulation of the schematic netlists, with estimated wire loads, in ngspice through `signoff`, at trim code 2. None of them is from an extracted layout or from the model, which does not exist yet. The figures from the drawn I/O slice follow under Drawn slice.
+The first two tables come from transistor-level simulation of the schematic netlists, with estimated wire loads, in ngspice through `signoff`, at trim code 2. The third holds the model, the controller and the production trim search. The figures from the drawn I/O slice follow under Drawn slice, and the datasheet (doc/datasheet.md) gives them all for the macro's users.
 
 | Figure | Limit | tt | ss | ff | sf | fs | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | pattern.bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | pattern.words_checked | at least 24 | 34 | 34 | 34 | 34 | 34 | met |
-| pattern.sae_margin_mv, smallest read differential at SAE | counted as a bit error under 40 | 302 | 209 | 154 | 198 | 255 | |
-| access.tcq_ns (ns) | at most 5 | 3.15 | 4.87 | 2.36 | 4.39 | 2.78 | met |
-| access.tcq_open_burst_ns (ns), included in tcq_ns | | 3.05 | 4.69 | 2.32 | 4.27 | 2.71 | |
-| hold.dv4_mv (mV) | at least 120 | 398 | 431 | 415 | 447 | 362 | met |
+| pattern.sae_margin_mv, smallest read differential at SAE | counted as a bit error under 40 | 296 | 243 | 169 | 223 | 244 | |
+| access.tcq_ns (ns) | at most 5 | 3.11 | 4.80 | 2.39 | 4.40 | 2.81 | met |
+| access.tcq_open_burst_ns (ns), included in tcq_ns | | 3.02 | 4.76 | 2.33 | 4.27 | 2.73 | |
+| hold.dv4_mv (mV) | at least 120 | 419 | 388 | 399 | 407 | 356 | met |
 | offset.offset_mv, \|mean\| + 3 sigma of 50 samples (mV) | at most 40 | 29.1 | 26.2 | 31.8 | 26.9 | 30.6 | met |
 | burst_write.cells_wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | burst_write.wl_pulses | exactly 1 | 1 | 1 | 1 | 1 | 1 | met |
-| burst_write.low_bl_mv (mV) | at most 150 | 7.0 | 5.4 | 8.2 | 5.6 | 7.6 | met |
-| energy.burst_ratio | at most 0.6, tt | 0.595 | | | | | met |
+| burst_write.low_bl_mv (mV) | at most 150 | 6.9 | 5.4 | 8.2 | 5.6 | 7.6 | met |
+| energy.burst_ratio | at most 0.6, tt | 0.597 | | | | | met |
 | energy.e_random_pj (pJ) | | 3.79 | | | | | |
-| energy.e_held_pj (pJ) | | 1.75 | | | | | |
-| energy.e_burst_pj (pJ) | | 2.25 | | | | | |
-| power.avg_uw (uW) | at most 250, tt | 455 | | | | | missed, pending |
+| energy.e_held_pj (pJ) | | 1.77 | | | | | |
+| energy.e_burst_pj (pJ) | | 2.26 | | | | | |
+| power.avg_uw (uW) | at most 250, tt | 453 | | | | | missed, pending |
 | leakage.array_ua (uA), stretch | at most 5, ff | | | 0.031 | | | met |
 | pattern_150mhz.bit_errors, stretch | 0, tt | 0 | | | | | met |
 | pattern_150mhz.words_checked, stretch | at least 24, tt | 34 | | | | | met |
-| pattern_150mhz.sae_margin_mv | | 299 | | | | | |
+| pattern_150mhz.sae_margin_mv | | 288 | | | | | |
 
 The project holds the order of the pulses and the data lines with rows of its own, in signoff/noaburst.toml:
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- |
-| access.pcb_to_wl_ps, PCB released before any word line opens (ps) | at least 0 | 476 | 767 | 334 | 624 | 413 |
-| access.sel_to_sae_ps, SEL closed before SAE on random reads (ps) | at least 0 | 264 | 472 | 196 | 434 | 209 |
-| hold.sel_to_sae_ps, SEL closed before SAE on held reads (ps) | at least 0 | 263 | 429 | 201 | 394 | 196 |
-| pattern.overshoot_mv, highest data line or bitline above VDD (mV) | at most 100 | 89 | 70 | 93 | 92 | 99 |
-| pattern.dl_equalise_mv, data lines apart as SEL opens (mV) | at most 10 | 2.7 | 1.2 | 2.0 | 0.8 | 0.4 |
+| access.pcb_to_wl_ps, PCB released before any word line opens (ps) | at least 0 | 483 | 796 | 334 | 615 | 413 |
+| access.sel_to_sae_ps, SEL closed before SAE on random reads (ps) | at least 0 | 265 | 469 | 199 | 439 | 221 |
+| hold.sel_to_sae_ps, SEL closed before SAE on held reads (ps) | at least 0 | 259 | 437 | 208 | 386 | 193 |
+| pattern.overshoot_mv, highest data line or bitline above VDD (mV) | at most 100 | 86 | 72 | 93 | 92 | 99 |
+| pattern.dl_equalise_mv, data lines apart as SEL opens (mV) | at most 10 | 2.7 | 0.9 | 3.1 | 0.4 | 0.2 |
 
-hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). A random read should keep at least 150 mV at SAE, and the smallest differential at SAE over the pattern is 154 mV, at ff. The held read costs 0.46 of a random read, above the 0.4 that the design aims for, and the burst ratio is 0.595 against 0.6, the thinnest of the met rows with line_overshoot at fs (99 mV against 100). The specification's rows on the model, the controller's bench and reset test, and the controller's flow have no bench yet and are listed in signoff/pending.
+hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). A random read should keep at least 150 mV at SAE, and the smallest differential at SAE over the pattern is 169 mV, at ff. The held read costs 0.47 of a random read, above the 0.4 that the design aims for, and the burst ratio is 0.597 against 0.6, the thinnest of the met rows with line_overshoot at fs (99.1 mV against 100).
 
-Every value in the tables comes from `.ci/run` on a clean clone of the commit that brought in the drawn slice's sign-off, whose two sign-offs ended SIGNOFF OPEN. The per-bit and per-cycle measures behind each figure are printed by the same run and kept in its logs under build/signoff/noaburst/. The bitcell and delay chain were also run at the supply and temperature crossings (doc/crossings.md).
+| Figure | Limit | tt | ss | ff | sf | fs | Source | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| model.access_error_pct (%) | at most 15 | 0.2 | 1.1 | 1.5 | 2.1 | 1.3 | model against the schematic | met |
+| model.model_tcq_ns (ns) | | 3.11 | 4.75 | 2.35 | 4.31 | 2.77 | model | |
+| model.transistor_tcq_ns (ns) | | 3.11 | 4.80 | 2.39 | 4.40 | 2.81 | schematic | |
+| controller.failures | 0, tt | 0 | | | | | model, typical parameters | met |
+| controller.checks | at least 1000, tt | 4934 | | | | | model, typical parameters | met |
+| controller_reset.unknown_outputs | 0, tt | 0 | | | | | controller RTL in Icarus | met |
+| flow.violations | 0 | 0 | | | | | routed controller | met |
+| flow.setup_slack_slow_ns, flow.hold_slack_slow_ns (ns) | at least 0 | 2.56, 0.31 | | | | | routed controller, 5% derate | met |
+| flow.setup_slack_fast_ns, flow.hold_slack_fast_ns (ns) | at least 0 | 5.74, 0.12 | | | | | routed controller, 5% derate | met |
+| flow.controller_power_uw (uW) | | 445 | | | | | routed controller, typical Liberty | |
+| trim.code, trim.code_change | change 0, tt | 2, 0 | | | | | schematic | met |
+
+The controller's 445 uW is not part of power.avg_uw, which takes the analog supply of the macro with the controller in d_cosim. The flow, controller and trim rows sit at tt because they time their own corners or run once, and their figures appear in the tt column. On the model, 100,000 random and burst accesses with every corner's parameters (`make controller-records`) and an open row idle for 1000 cycles at ff and fs (`make model-idle`) read every word right: 0 failures in 156,699 checks at each corner, and 0 in 9 reads at each hot corner.
+
+Every value in the tables comes from `.ci/run` on a clean clone of the commit that brought in the model, the trim search and the controller's bench, reset test and flow, whose two sign-offs ended SIGNOFF OPEN, and the records from the make targets named above on the same commit. The per-bit and per-cycle measures behind each figure are printed by the same run and kept in its logs under build/signoff/noaburst/. The bitcell and delay chain were also run at the supply and temperature crossings (doc/crossings.md).
 
 ## Drawn slice
 
@@ -101,10 +117,10 @@ The macro decodes the next access while CLK is low and latches the decision at t
 
 | Pins | Setup (ns) | Hold (ns) |
 | --- | --- | --- |
-| EN, WE, LAST, BURST_EN, ADDR[5:0], RST_N | 5.36 (ss) | -0.23 (ff) |
+| EN, WE, LAST, BURST_EN, ADDR[5:0], RST_N | 5.23 (ss) | -0.23 (ff) |
 | DIN[3:0] | -0.24 (ff) | 0.67 (ss) |
 
-Both are referred to the CLK pin and are the worse of ss (1.62 V, -40 C) and ff (1.98 V, 125 C). The decision latches, behind the macro's two clock buffers, need 0.14 ns of setup and 0.39 ns of hold at ss, and 0.02 ns and 0.19 ns at ff (`make interface-timing`, transistor netlist). The control pins add the routed controller's slowest input-to-decision delay, 5.21 ns at the slow corner with a 5% derate, to the setup, and take its fastest, 0.42 ns at the fast corner, from the hold (`make flow`). A host that launches DIN from a dfxtp_1 on the rising edge of CLK misses the DIN hold by up to 0.15 ns (its clock-to-output is 0.55 ns at ss), so it must delay DIN. Every bench changes the inputs 2 ns after the rising edge.
+Both are referred to the CLK pin and are the worse of ss (1.62 V, -40 C) and ff (1.98 V, 125 C). The decision latches, behind the macro's two clock buffers, need 0.15 ns of setup and 0.39 ns of hold at ss, and 0.03 ns and 0.19 ns at ff (`make interface-timing`, transistor netlist). The control pins add the routed controller's slowest input-to-decision delay, 5.08 ns at the slow corner with a 5% derate, to the setup, and take its fastest, 0.42 ns at the fast corner, from the hold (`make flow`). A host that launches DIN from a dfxtp_1 on the rising edge of CLK misses the DIN hold by up to 0.15 ns (its clock-to-output is 0.55 ns at ss), so it must delay DIN. Every bench changes the inputs 2 ns after the rising edge.
 
 ## Using the macro
 
@@ -118,7 +134,7 @@ The circuit design, the cycle and the operations table are in noaburst circuit d
 
 ## Building and testing
 
-You need a Linux machine with ngspice 45, xschem, Icarus Verilog 13, Magic and netgen (for the slice layout), GNU make, Python 3 and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command installed on the project's machines, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
+You need a Linux machine with ngspice 45, xschem, Icarus Verilog 13, Magic and netgen (for the slice layout), OpenROAD, Yosys, KLayout and OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow, for the controller's flow), GNU make, Python 3 and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command installed on the project's machines, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending.
 
 Build the cell netlists and the controller:
 
@@ -135,12 +151,28 @@ Draw the I/O slice (build/layout/slice.gds), and run the macro's access and hold
 
 The runs at the crossings, with mismatch and with a stopped clock are make targets too (`make crossings`, `make column-mismatch`, `make stopped-clock`, `make long-idle`).
 
+The model, the controller and the trim have their own targets:
+
+| Target | What it does |
+| --- | --- |
+| `make model-params` | runs the model bench at every corner into build/model and copies the typical parameters to tests/cases/model_typical.params |
+| `make model-idle` | an open row idle for 1000 cycles on the model at ff and fs, then every word of the row read back |
+| `make controller` | the controller bench on the model, and the reset test |
+| `make controller-records` | 100,000 random and burst accesses on the model with each corner's parameters |
+| `make model-slice` | the model bench with the four extracted slices, outside CI |
+| `make trim` | the production trim search at tt, which writes bench/trim_code.sp |
+| `make flow` | the controller through the stock OpenROAD flow |
+| `make interface-timing` | the decision latches' and the write data's setup and hold at the CLK pin, at ss and ff |
+| `make hold-race` | the pattern at ff with the controller's fastest clock-to-decision delay |
+
+The model is model/noaburst_model.sv. Compile it with the controller's RTL (rtl/noaburst_ctrl.sv) and give it a parameter file of the model bench with the plusarg `+noaburst_params=FILE`.
+
 Run the tests, which is what CI runs (`.ci/run` calls it):
 
     make test
 
-`make test` runs the unit tests of the project's own measurement code, checks that tests/cases/ matches its generator, runs `signoff run` on every configuration in signoff/, and prints the pending list. `.ci/run` on a clean clone took 26 minutes (1533 s) on an eight-core machine with 24 GB, running seven simulations side by side. The core-seconds of each bench are in Bench times, under doc/.
+`make test` runs the unit tests of the project's own measurement code, checks that tests/cases/ matches its generator, runs `signoff run` on every configuration in signoff/, and prints the pending list. `.ci/run` on a clean clone took 34 minutes (2066 s) on an eight-core machine with 24 GB, running six simulations side by side, over the 30 minutes that CI aims at. The core-seconds of each bench are in Bench times, under doc/.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its figure and reason, and every part of the specification that is not built yet: the model, the production trim target, the controller's own bench, reset test and flow, the macro's sign-off on the drawn slice, two of the four planted faults and the datasheet. Average power is the one specification row that is measured and missed on the schematic, at 455 uW against 250 after three recorded attempts. The planted keeper fault with its cross-coupled gates on their own drains is listed as a miss, because the hold bench does not catch it.
+signoff/pending lists every row that is not met yet, with its figure and reason. Average power is the one specification row that is measured and missed, at 453 uW against 250 on the schematic after three recorded attempts (doc/notes, Average power over the limit). The whole-macro rows are met on the schematic slice only: with the four extracted slices the macro misreads after a landing and in the hold burst, after three recorded attempts (doc/notes, Wire loads of the drawn slice), and the model bench cannot take its parameters through them. The slice's own hold row waits for layouts of the bitcell, delay chain, predecoder and word-line drivers, which are not drawn. The planted keeper fault with its cross-coupled gates on their own drains is listed as a miss, because the hold bench does not catch it.

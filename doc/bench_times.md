@@ -1,25 +1,31 @@
 # Bench times
 
-The times below are wall seconds of each run in one `.ci/run` on a clean clone, on an eight-core machine with seven ngspice runs side by side, one ngspice thread a run, read from the run folders (the run log's last write less the deck's). Seven runs share the memory bandwidth, so a run alone is faster, by about a third for the pattern. They come from the schematic netlists with the configuration's options (KLU, device bypass).
+The times below are wall seconds of each run in one `.ci/run` on a clean clone, on an eight-core machine with six ngspice runs side by side (other work held about 6 GB of the memory, so `make signoff` chose -j 6), one ngspice thread a run, read from the run folders (the run log's last write less the deck's). Six runs share the memory bandwidth, so a run alone is faster, by about a third for the pattern. They come from the schematic netlists with the configuration's options (KLU, device bypass).
 
 | Bench | Length | tt (s) | ss (s) | ff (s) | sf (s) | fs (s) | Runs in CI | Budget a run (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| pattern | 57 cycles | 540 | 575 | 589 | 662 | 530 | 5 | 450 |
-| pattern_150mhz | 57 cycles | 372 | | | | | 1 | 450 |
-| access | 13 cycles | 150 | 216 | 164 | 321 | 132 | 5 | 120 |
-| hold | 12 cycles | 103 | 120 | 91 | 138 | 99 | 5 | 60 |
-| burst_write | 9 cycles | 109 | 164 | 113 | 147 | 83 | 5 | 120 |
-| energy | 21 cycles | 204 | | | | | 1 | 240 |
-| power | 13 cycles | 143 | | | | | 1 | 240 |
-| leakage | 200 ns | | | 27 | | | 1 | 60 |
-| slice_hold (signoff/slice.toml) | 7 cycles, one slice of 64 cells and three load slices | 46 | 38 | 44 | 54 | 53 | 5 | 60 |
+| pattern | 57 cycles | 522 | 614 | 542 | 660 | 525 | 5 | 450 |
+| pattern_150mhz | 57 cycles | 379 | | | | | 1 | 450 |
+| access | 13 cycles | 168 | 186 | 141 | 189 | 116 | 5 | 120 |
+| hold | 12 cycles | 70 | 81 | 79 | 135 | 74 | 5 | 60 |
+| burst_write | 9 cycles | 96 | 181 | 91 | 147 | 124 | 5 | 120 |
+| energy | 21 cycles | 185 | | | | | 1 | 240 |
+| power | 13 cycles | 146 | | | | | 1 | 240 |
+| leakage | 200 ns | | | 23 | | | 1 | 60 |
+| model (command: delay chain, parameter run, access run, Icarus) | 9 cycles and 13 cycles | 232 | 281 | 231 | 323 | 233 | 5 | |
+| trim (command: codes 0 and 1) | 7 cycles a code | 162 | | | | | 1 | |
+| flow (command: OpenROAD flow and analysis) | | 129 | | | | | 1 | |
+| controller and controller_reset (Icarus) | 3358 cycles | 1 | | | | | 1 each | |
+| slice_hold (signoff/slice.toml) | 7 cycles, one slice of 64 cells and three load slices | 39 | 38 | 36 | 50 | 48 | 5 | 60 |
 
-The noaburst sign-off's spec group took 1204 s and its two planted faults (the hold bench at five corners each) 245 s. The slice's sign-off took 68 s for slice_hold and a few seconds each for DRC, LVS, extraction and its planted layout fault, and the whole `.ci/run` 1533 s.
+The noaburst sign-off's spec group took 1374 s and its four planted faults 603 s (the hold bench at five corners for each keeper fault, the access bench at five corners for the delay-chain fault, the controller bench for the logic fault). The slice's sign-off took 65 s for slice_hold and a few seconds each for DRC, LVS, extraction and its planted layout fault, and the whole `.ci/run` 2066 s, over the 30 minutes that CI aims at. The model bench adds five whole-macro parameter runs and five access runs, and the access fault five more access runs, which account for most of the growth from 1533 s.
 
 ## Over budget
 
-- pattern runs 590 to 730 s beside six other runs, against 450 s. It grew from 40 to 57 cycles to reach every line of the operations table, READY checking and the DOUT-hit cases, at about 7 s a cycle alone (about 3400 devices, 1536 of them bitcells).
+- pattern runs 522 to 660 s beside five other runs, against 450 s. It grew from 40 to 57 cycles to reach every line of the operations table, READY checking and the DOUT-hit cases, at about 7 s a cycle alone (about 3400 devices, 1536 of them bitcells).
 - access and hold run longer than their budgets under this load. hold simulates the whole macro where the plan foresaw one slice with 64 cells. slice_hold now runs that slice, extracted, in under a minute, but burst_hold is a row of the macro, so hold stays in the macro's sign-off.
+
+- The model bench runs three simulations in turn at each corner, 230 to 320 s in all. Its access run repeats the access bench's deck, because the model must be compared with a transistor read of its own corner in the same run.
 
 ## Peak memory
 
@@ -27,14 +33,14 @@ Each bench of the sign-off configuration was run once at tt with `/usr/bin/time 
 
 | Bench | Corner | Peak memory (GB) |
 | --- | --- | --- |
-| pattern | tt | 2.64 |
-| pattern_150mhz | tt | 2.65 |
-| access | tt | 2.64 |
-| hold | tt | 2.64 |
-| burst_write | tt | 2.64 |
-| energy | tt | 2.65 |
-| power | tt | 2.64 |
-| leakage | tt | 1.93 |
+| pattern | 57 cycles | 522 | 614 | 542 | 660 | 525 | 5 | 450 |
+| pattern_150mhz | 57 cycles | 379 | | | | | 1 | 450 |
+| access | 13 cycles | 168 | 186 | 141 | 189 | 116 | 5 | 120 |
+| hold | 12 cycles | 70 | 81 | 79 | 135 | 74 | 5 | 60 |
+| burst_write | 9 cycles | 96 | 181 | 91 | 147 | 124 | 5 | 120 |
+| energy | 21 cycles | 185 | | | | | 1 | 240 |
+| power | 13 cycles | 146 | | | | | 1 | 240 |
+| leakage | 200 ns | | | 23 | | | 1 | 60 |
 | offset | tt | 0.11 |
 | stopped_clock (bench/extra/idle.toml) | ff, fs | 2.66, 2.64 |
 | long_idle (bench/extra/idle.toml) | ff, fs | 2.64, 2.64 |

@@ -42,7 +42,14 @@ noaburst is a 256-bit single-port SRAM hard macro for SKY130 (sky130A with sky13
 | TRIM[2:0] | input | Sense-enable delay code, static. Tie it to the production code (see Trim). |
 | VPWR, VGND | supply | 1.62 to 1.98 V. |
 
-SETUP_HOLD_TABLE
+Every input but TRIM must be stable from its setup time before the rising edge of CLK until its hold time after it. The figures are referred to the CLK pin, and each is the worse of ss (1.62 V, -40 C) and ff (1.98 V, 125 C).
+
+| Pins | Setup (ns) | Hold (ns) |
+| --- | --- | --- |
+| EN, WE, LAST, BURST_EN, ADDR[5:0], RST_N | 5.23 (ss) | -0.23 (ff) |
+| DIN[3:0] | -0.24 (ff) | 0.67 (ss) |
+
+The control pins' setup is the routed controller's slowest input-to-decision delay at the slow corner (5.08 ns, 5% derate) plus the decision latches' own setup behind the macro's clock buffers, which was measured on the transistor netlist. A host that launches DIN from a flop on the rising edge of CLK must delay DIN, because a dfxtp_1's clock-to-output at ss (0.55 ns) is short of the 0.67 ns hold.
 
 ## Operation
 
@@ -99,11 +106,51 @@ BURST_EN high assumes that CLK runs at 100 MHz, because the held and parked stat
 
 ## Trim
 
-TRIM sets the delay from the word line to sense enable in eight steps, code 0 fastest. TRIM_TEXT
+TRIM sets the delay from the word line to sense enable in eight steps, code 0 fastest. The production code is 2. It was found at tt, 1.8 V and 27 C by a search over a four-word burst read from code 0 upward, which takes the first code that reads every bit right and keeps at least 150 mV between the data lines at sense enable on the fourth word, and adds one guard step. Code 0 reads right but keeps only 133 mV, code 1 keeps 280 mV. Every figure below is taken with code 2.
 
 ## Figures
 
-FIGURE_TABLES
+Every figure below comes from `.ci/run` on a clean clone of the commit that brought in the model, the trim search and the controller's flow (its sign-off run of signoff/noaburst.toml), at trim code 2, unless the row names another run. Source says what was simulated: the schematic (transistor netlists of the leaf cells with estimated wire loads, the controller in d_cosim), the model (model/noaburst_model.sv in Icarus), or the routed controller. No figure of the macro comes from an extracted layout.
+
+| Figure | Limit | tt | ss | ff | sf | fs | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Read access, CLK to DOUT (ns) | at most 5 | 3.11 | 4.80 | 2.39 | 4.40 | 2.81 | schematic |
+| Read access on the model (ns) | | 3.11 | 4.75 | 2.35 | 4.31 | 2.77 | model |
+| Model error on the access time (%) | at most 15 | 0.2 | 1.1 | 1.5 | 2.1 | 1.3 | model against the schematic |
+| Bit errors in the random and burst pattern, 34 words | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| Smallest data-line differential at SAE over the pattern (mV) | | 296 | 243 | 169 | 223 | 244 | schematic |
+| Fourth word of a burst read, differential at SAE (mV) | at least 120 | 419 | 388 | 399 | 407 | 356 | schematic |
+| Sense-amplifier offset, \|mean\| + 3 sigma, 50 samples (mV) | at most 40 | 29.1 | 26.2 | 31.8 | 26.9 | 30.6 | schematic |
+| Cells wrong after a four-word burst write | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| Word-line pulses in a four-word burst write | exactly 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| Highest held low bitline during the landing (mV) | at most 150 | 6.9 | 5.4 | 8.2 | 5.6 | 7.6 | schematic |
+| Highest line above VDD over the pattern (mV) | at most 100 | 86 | 72 | 93 | 92 | 99 | schematic |
+| CLK to word line (ns) | | 1.74 | 2.70 | 1.36 | 2.46 | 1.54 | schematic, model bench |
+| CLK to SAE, held read (ns) | | 2.15 | 3.53 | 1.67 | 3.31 | 1.81 | schematic, model bench |
+| SAE to DOUT, random read (ns) | | 0.40 | 0.59 | 0.31 | 0.49 | 0.37 | schematic, model bench |
+| Held pair's differential lost per ns (mV/ns, negative: it grows) | | -2.1 | -1.8 | -4.9 | -1.1 | -0.1 | schematic, model bench |
+| Share of a held pair's differential on the data lines | | 0.50 | 0.49 | 0.50 | 0.39 | 0.53 | schematic, model bench |
+
+The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). The differential at SAE is read on the data lines, which the pattern check counts as a bit error under 40 mV, as the model reads X.
+
+| Figure at tt, 1.8 V, 27 C | Limit | Value | Source |
+| --- | --- | --- | --- |
+| Energy of a random read (pJ) | | 3.79 | schematic, analog supply |
+| Energy of a held read (pJ) | | 1.77 | schematic, analog supply |
+| Energy per word of a four-word burst read, its first access included (pJ) | | 2.26 | schematic, analog supply |
+| Burst read energy per word over that of a random read | at most 0.6 | 0.597 | schematic, analog supply |
+| Average power, alternating random reads and writes at 100 MHz (uW) | at most 250 | 453, missed | schematic, analog supply |
+| Controller power at the same activity (uW) | | 445 | routed controller, typical Liberty |
+| The pattern at 150 MHz, bit errors in 34 words (stretch) | 0 | 0 | schematic |
+| Array standby leakage at ff, 1.98 V, 125 C (uA, stretch) | at most 5 | 0.031 | schematic |
+
+A DOUT hit takes no analog action, so its energy is that of the clock and the decision latches alone, which the benches do not measure on their own. The energy per word of a burst of n reads is (E random + (n - 1) E held) / n, plotted below from the two measured energies with the measured four-word point. Average power misses its limit after three recorded attempts (doc/notes, Average power over the limit), and is listed as open.
+
+| Records on the model | Corners | Result | Run |
+| --- | --- | --- | --- |
+| 100,000 random and burst accesses, with the clock-stop and reset cases | tt, ss, ff, sf, fs | 0 failures in 156,699 checks at each | `make controller-records` |
+| Open row idle for 1000 cycles, then the row read back, also with parked words | ff, fs | 0 failures in 9 reads at each | `make model-idle` |
+| Controller bench, every line of the operations table | tt | 0 failures in 4934 checks | sign-off run |
 
 ![Energy per word against burst length](burst_energy.png)
 
