@@ -124,7 +124,7 @@ model-idle: rtl
 	  params=$(MODEL_RUNS)/spec/model/$$corner/noaburst.params; \
 	  test -s $$params || { echo "model-idle: no $$params, run make model-params first"; exit 1; }; \
 	  echo "model-idle: $(MODEL_IDLE_CYCLES) idle cycles at $$corner"; \
-	  vvp -n $(BUILD)/model/idle.vvp +noaburst_params=$$params +trim=$$(python3 bench/model/model_bench.py --trim-code) \
+	  vvp -n $(BUILD)/model/idle.vvp +noaburst_params=$$params +trim=$$($(PYTHON) bench/trim/trim_measure.py) \
 	    +idle_cycles=$(MODEL_IDLE_CYCLES) | tee $(BUILD)/model/idle_$$corner.log; \
 	  grep -q '^failures = 0$$' $(BUILD)/model/idle_$$corner.log || status=1; \
 	done; exit $$status

@@ -27,23 +27,6 @@ def chain_run():
     return {f"sae_code{code}_ns": 1.0 + 0.25 * code for code in range(8)}
 
 
-class CommittedCode(unittest.TestCase):
-    def test_code_two(self):
-        self.assertEqual(model_bench.committed_code(".param trim2=0 trim1=1 trim0=0\n"), 2)
-
-    def test_bit_order(self):
-        self.assertEqual(model_bench.committed_code(".param trim2=1 trim1=0 trim0=0\n"), 4)
-        self.assertEqual(model_bench.committed_code(".param trim2=0 trim1=0 trim0=1\n"), 1)
-
-    def test_missing_bit_fails(self):
-        with self.assertRaises(model_bench.BenchError):
-            model_bench.committed_code(".param trim2=0 trim0=1\n")
-
-    def test_garbled_bit_fails(self):
-        with self.assertRaises(model_bench.BenchError):
-            model_bench.committed_code(".param trim2=0 trim1=x trim0=1\n")
-
-
 class Parameters(unittest.TestCase):
     def setUp(self):
         self.params = model_bench.parameters(parameter_run(), chain_run(), 2, 1.8)
@@ -95,6 +78,15 @@ class Parameters(unittest.TestCase):
     def test_late_dout_fails(self):
         run = parameter_run()
         run["sae_dout_c3_b0"] = 10.4e-9
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.parameters(run, chain_run(), 2, 1.8)
+
+    def test_cycles_from_the_printed_names(self):
+        self.assertEqual(model_bench.read_cycles(parameter_run()), ([2, 6], [3, 4, 5]))
+
+    def test_missing_random_read_fails(self):
+        run = parameter_run()
+        del run["wl_on_c6"]
         with self.assertRaises(model_bench.BenchError):
             model_bench.parameters(run, chain_run(), 2, 1.8)
 

@@ -18,16 +18,8 @@ for file in rtl/noaburst_ctrl.sv model/noaburst_model.sv bench/controller/contro
   [ -f "$file" ] || { echo "controller bench: $file is missing"; exit 1; }
 done
 
-# take the committed trim code, trim2 first
-trim=0
-for bit in 2 1 0; do
-  value=$(grep -oE "\btrim$bit=[01]\b" bench/trim_code.sp | head -n 1 | cut -d= -f2 || true)
-  if [ -z "$value" ]; then
-    echo "controller bench: bench/trim_code.sp sets no trim$bit to 0 or 1"
-    exit 1
-  fi
-  trim=$((2 * trim + value))
-done
+# take the committed trim code
+trim=$(python3 bench/trim/trim_measure.py) || { echo "controller bench: cannot read the trim code of bench/trim_code.sp"; exit 1; }
 
 # compile the controller, the model and the bench
 # Tool messages are passed on with '=' replaced, so that no line of theirs reads as a figure.

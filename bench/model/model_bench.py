@@ -7,7 +7,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "trim"))
 import macro_deck  # noqa: E402
+import trim_measure  # noqa: E402
 
 ROOT = macro_deck.ROOT
 TRIM_FILE = ROOT / "bench" / "trim_code.sp"
@@ -19,27 +21,11 @@ SENSE_THRESHOLD_V = 0.040
 
 PERIOD_S = 10e-9
 CODES = range(8)
-HELD_CYCLES = (3, 4, 5)
-RANDOM_CYCLES = (2, 6)
 BITS = range(4)
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def committed_code(text):
-    """The trim code of bench/trim_code.sp, from its three .param lines."""
-    bits = {}
-    for line in text.splitlines():
-        if line.strip().lower().startswith(".param"):
-            for name, value in re.findall(r"\btrim(\w+)\s*=\s*(\S+)", line):
-                if name not in ("0", "1", "2") or value not in ("0", "1") or int(name) in bits:
-                    raise BenchError(f"cannot read trim{name}={value} in trim_code.sp")
-                bits[int(name)] = int(value)
-    if sorted(bits) != [0, 1, 2]:
-        raise BenchError("trim_code.sp must set trim0, trim1 and trim2 to 0 or 1")
-    return bits[0] + 2 * bits[1] + 4 * bits[2]
 
 
 def need(values, name):
@@ -52,12 +38,23 @@ def mean(values, names):
     return sum(need(values, name) for name in names) / len(names)
 
 
+def read_cycles(run):
+    """Cycles of the random reads (a word line and SAE) and of the held reads (SAE alone), from the names the deck printed."""
+    cycles = lambda prefix: sorted(int(match.group(1)) for name in run if (match := re.fullmatch(rf"{prefix}_c(\d+)", name)))
+    randoms = cycles("wl_on")
+    held = [cycle for cycle in cycles("sae") if cycle not in randoms]
+    if len(randoms) != 2 or not held or not randoms[0] < held[0] <= held[-1] < randoms[1]:
+        raise BenchError(f"the run must print a random read, held reads and a random read, not random {randoms} and held {held}")
+    return randoms, held
+
+
 def parameters(run, chain, code, vdd):
     """Model parameters in ns and V from the parameter run's and the delay chain's printed values (s and V)."""
-    first, last_held = RANDOM_CYCLES[0], HELD_CYCLES[-1]
-    sae_ns = 1e9 * mean(run, [f"sae_c{cycle}" for cycle in RANDOM_CYCLES])
+    randoms, held_cycles = read_cycles(run)
+    first, last_held = randoms[0], held_cycles[-1]
+    sae_ns = 1e9 * mean(run, [f"sae_c{cycle}" for cycle in randoms])
     params = {"vdd_v": vdd}
-    params["clk_to_wl_ns"] = 1e9 * mean(run, [f"wl_on_c{cycle}" for cycle in RANDOM_CYCLES])
+    params["clk_to_wl_ns"] = 1e9 * mean(run, [f"wl_on_c{cycle}" for cycle in randoms])
     params["clk_to_wl_close_read_ns"] = 1e9 * need(run, f"wl_close_c{first}")
     params["clk_to_wloff_ns"] = 1e9 * need(run, "wloff")
 
@@ -65,11 +62,11 @@ def parameters(run, chain, code, vdd):
     for each in CODES:
         step_ns = need(chain, f"sae_code{each}_ns") - need(chain, f"sae_code{code}_ns")
         params[f"clk_to_sae_ns_{each}"] = sae_ns + step_ns
-    params["clk_to_held_sae_ns"] = 1e9 * mean(run, [f"sae_c{cycle}" for cycle in HELD_CYCLES])
+    params["clk_to_held_sae_ns"] = 1e9 * mean(run, [f"sae_c{cycle}" for cycle in held_cycles])
 
     # output delays over the bits that toggled
-    random = [name for name in run if re.fullmatch(rf"sae_dout_c{RANDOM_CYCLES[1]}_b\d", name)]
-    held = [name for name in run if re.fullmatch(r"sae_dout_c(\d+)_b\d", name) and int(name.split("_")[2][1:]) in HELD_CYCLES]
+    random = [name for name in run if re.fullmatch(rf"sae_dout_c{randoms[1]}_b\d", name)]
+    held = [name for name in run if re.fullmatch(r"sae_dout_c(\d+)_b\d", name) and int(name.split("_")[2][1:]) in held_cycles]
     if not random or not held:
         raise BenchError("the run printed no SAE to DOUT delay of a random and a held read")
     # A bit that read wrong does not toggle in its own cycle, and its crossing comes a cycle later.
@@ -131,7 +128,7 @@ def main():
     run_dir = Path(macro_deck.environment("SIGNOFF_DIR"))
     header, netlist = macro_deck.environment("SIGNOFF_HEADER"), macro_deck.environment("SIGNOFF_NETLIST")
     corner, vdd = macro_deck.environment("SIGNOFF_CORNER"), float(macro_deck.environment("SIGNOFF_VDD"))
-    code = committed_code(TRIM_FILE.read_text())
+    code = trim_measure.committed_code(TRIM_FILE.read_text())
 
     print(f"model: delay chain at {corner}", flush=True)
     deck = macro_deck.write_deck(ROOT / "bench" / "block" / "read_delaychain.sp", run_dir, header, netlist, name="chain")
@@ -162,10 +159,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] == ["--trim-code"]:
-            print(committed_code(TRIM_FILE.read_text()))
-            sys.exit(0)
         sys.exit(main())
-    except (BenchError, macro_deck.DeckError, OSError, ValueError) as error:
+    except (BenchError, macro_deck.DeckError, trim_measure.TrimError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

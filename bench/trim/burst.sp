@@ -2,5 +2,5 @@ noaburst four-word burst read for the trim search
 
 .include ../host.sp
 .include ../../tests/cases/trim/burst.sp
-.include burst_run.sp
+.include ../pattern_run.sp
 .end

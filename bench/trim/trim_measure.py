@@ -140,3 +140,12 @@ def search(run_code):
         if passes(results[code]):
             break
     return results
+
+
+# print the committed code for the make targets and the controller bench
+if __name__ == "__main__":
+    try:
+        print(committed_code((Path(__file__).resolve().parent.parent / "trim_code.sp").read_text()))
+    except (TrimError, OSError) as error:
+        print(f"trim code: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -19,7 +19,7 @@ import pattern_check  # noqa: E402
 BENCH = HERE / "burst.sp"
 EXPECTED = ROOT / "tests" / "cases" / "trim" / "burst.expected"
 COMMITTED = ROOT / "bench" / "trim_code.sp"
-WAVEFORMS = "burst.dat"
+WAVEFORMS = "pattern.dat"
 
 # The trim is set at typical, 1.8 V and 27 C, and every other corner runs with it.
 TRIM_CORNER = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": 1.8, "SIGNOFF_TEMP": 27.0}

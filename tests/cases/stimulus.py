@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+GENERATOR = "tests/cases/stimulus.py"
 FIRST_EDGE_NS = 5.0
 INPUT_DELAY_NS = 2.0
 EDGE_NS = 0.1
@@ -689,18 +690,18 @@ def control(saves, measures, period_ns, stop_ns):
     return lines + measures + [".endc"]
 
 
-def write_bench(name, title, steps, cells, period_ns, saves=None, measures=None):
+def write_bench(name, title, steps, cells, period_ns, saves=None, measures=None, folder=HERE, generator=GENERATOR):
     stop = edge(len(steps), period_ns)
-    lines = [f"* {title}, typed out by tests/cases/stimulus.py", ""] + sources(steps, period_ns) + [""] + ic_lines(cells)
+    lines = [f"* {title}, typed out by {generator}", ""] + sources(steps, period_ns) + [""] + ic_lines(cells)
     if measures is not None:
         lines += ["", f".tran 0.1n {stop:.3f}n"] + control(saves, measures, period_ns, stop)
-    (HERE / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     print(f"wrote {name}.sp: {len(steps)} cycles at {1000 / period_ns:.0f} MHz")
 
 
-def write_expected(name, steps, cells, period_ns):
+def write_expected(name, steps, cells, period_ns, folder=HERE, generator=GENERATOR):
     records = replay(steps, cells)
-    lines = [f"# expected READY and reads of {name}, typed out by tests/cases/stimulus.py",
+    lines = [f"# expected READY and reads of {name}, typed out by {generator}",
              f"period_ns {period_ns:.6f}", f"first_edge_ns {FIRST_EDGE_NS}", f"cycles {len(steps)}", "# ready cycle level"]
     lines += [f"ready {cycle} {int(record['ready'])}" for cycle, record in enumerate(records)]
     lines.append("# read cycle row word data path")
@@ -708,7 +709,7 @@ def write_expected(name, steps, cells, period_ns):
     for cycle in reads:
         step, record = steps[cycle], records[cycle]
         lines.append(f"read {cycle} {step['row']} {step['word']} {record['data']:x} {'hit' if record['hit'] else 'sense'}")
-    (HERE / f"{name}.expected").write_text("\n".join(lines) + "\n")
+    (folder / f"{name}.expected").write_text("\n".join(lines) + "\n")
     hits = sum(records[cycle]["hit"] for cycle in reads)
     print(f"wrote {name}.expected: {len(reads)} reads, {hits} of them DOUT hits, {sum(not record['ready'] for record in records)} cycles with READY low")
 
