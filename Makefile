@@ -48,11 +48,7 @@ test: all test-measures test-cases signoff pending
 test-measures:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-test-cases:
-	$(PYTHON) tests/cases/stimulus.py
-	$(PYTHON) tests/cases/idle_stimulus.py
-	$(PYTHON) tests/cases/trim/burst_stimulus.py
-	$(PYTHON) tests/cases/trim/burst_stimulus.py
+test-cases: cases
 	git diff --exit-code -- tests/cases || { echo "tests/cases differs from what its generator writes"; exit 1; }
 
 # sign-off, as many runs at once as the cores and the free memory allow
