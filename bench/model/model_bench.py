@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "trim"))
 import macro_deck  # noqa: E402
+import pattern_check  # noqa: E402
 import trim_measure  # noqa: E402
 
 ROOT = macro_deck.ROOT
@@ -16,8 +17,8 @@ TRIM_FILE = ROOT / "bench" / "trim_code.sp"
 ACCESS_VECTORS = ROOT / "tests" / "cases" / "access.vectors"
 MODEL_SOURCES = [ROOT / "model" / "noaburst_model.sv", ROOT / "rtl" / "noaburst_ctrl.sv", ROOT / "bench" / "model" / "access_tb.sv"]
 
-# A data-line differential under this is counted as a bit error by the pattern check, so the model reads X below it.
-SENSE_THRESHOLD_V = 0.040
+# The pattern check counts a data-line differential under its threshold as a bit error, so the model reads X below it.
+SENSE_THRESHOLD_V = pattern_check.MIN_DIFFERENTIAL_MV / 1000
 
 PERIOD_S = 10e-9
 CODES = range(8)
