@@ -201,7 +201,7 @@ The plan was reviewed twice before circuit work, by reading it against the speci
 Findings from the drawn slice
 -----------------------------
 
-Running the benches on the extracted slice found the cases below. L1 and L4 are fixed; L2 and L3 are open and listed in signoff/pending as drawn_slice_in_macro, with the cause, three recorded attempts and the next one in Wire loads of the drawn slice, under doc/notes.
+Running the benches on the extracted slice found the cases below. L1 and L4 are fixed; L2, L3 and L5 are open and listed in signoff/pending as drawn_slice_in_macro, with the cause, three recorded attempts and the next one in Wire loads of the drawn slice, under doc/notes.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ Running the benches on the extracted slice found the cases below. L1 and L4 are 
      - Less wire on the bitlines (the keepers at the far end of the bitlines), then the precharge sized again against the extracted load.
      - access and hold with four extracted slices (``make macro-slice``). Open.
    * - L3
-     - A random read at ss with the drawn slice: the latch regenerates into about 14 fF of wire on each output and the output NOR drives 5 fF more, so the right reads take up to 5.58 ns at ss and 5.01 ns at sf.
+     - A random read at ss with the drawn slice: the latch regenerates into about 14 fF of wire on each output and the output NOR drives 5 fF more, so the right reads of the access bench, with the kit's netlists, take up to 5.58 ns at ss and 5.01 ns at sf.
      - misses access_time
      - The sense amplifier drawn as one compact block, then its output stage sized again.
      - access with four extracted slices (``make macro-slice``). Open.
@@ -232,6 +232,11 @@ Running the benches on the extracted slice found the cases below. L1 and L4 are 
      - misses a failure
      - slice_hold carries three more extracted slices on the shared lines, with their bitlines on VDD.
      - slice_hold at every corner. Met: it then failed at three corners (8.6 to 166 mV) until L1 was fixed.
+   * - L5
+     - With four extracted slices, reads after any write pulse in a random stream at tt, and the read that lands parked words at ss and sf, come out wrong.
+     - breaks function
+     - As for L2.
+     - Whole-macro runs, no committed bench. Open.
 
 Findings from the model and the controller's flow
 -------------------------------------------------

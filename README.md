@@ -38,9 +38,9 @@ The first two tables come from transistor-level simulation of the schematic netl
 | pattern.bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | pattern.words_checked | at least 24 | 34 | 34 | 34 | 34 | 34 | met |
 | pattern.sae_margin_mv, smallest read differential at SAE | counted as a bit error under 40 | 296 | 243 | 169 | 223 | 244 | |
-| access.tcq_ns (ns) | at most 5 | 3.11 | 4.80 | 2.39 | 4.40 | 2.81 | met |
+| access.tcq_ns (ns) | at most 5 | 3.11 | 4.80 | 2.39 | 4.40 | 2.81 | met on the schematic, missed on the extracted slice (pending) |
 | access.tcq_open_burst_ns (ns), included in tcq_ns | | 3.02 | 4.76 | 2.33 | 4.27 | 2.73 | |
-| hold.dv4_mv (mV) | at least 120 | 419 | 388 | 399 | 407 | 356 | met |
+| hold.dv4_mv (mV) | at least 120 | 419 | 388 | 399 | 407 | 356 | met on the schematic, missed on the extracted slice (pending) |
 | offset.offset_mv, \|mean\| + 3 sigma of 50 samples (mV) | at most 40 | 29.1 | 26.2 | 31.8 | 26.9 | 30.6 | met |
 | burst_write.cells_wrong | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | burst_write.wl_pulses | exactly 1 | 1 | 1 | 1 | 1 | 1 | met |
@@ -65,7 +65,7 @@ The project holds the order of the pulses and the data lines with rows of its ow
 | pattern.overshoot_mv, highest data line or bitline above VDD (mV) | at most 100 | 86 | 72 | 93 | 92 | 99 |
 | pattern.dl_equalise_mv, data lines apart as SEL opens (mV) | at most 10 | 2.7 | 0.9 | 3.1 | 0.4 | 0.2 |
 
-hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). A random read should keep at least 150 mV at SAE, and the smallest differential at SAE over the pattern is 169 mV, at ff. The held read costs 0.47 of a random read, above the 0.4 that the design aims for, and the burst ratio is 0.597 against 0.6, the thinnest of the met rows with line_overshoot at fs (99.1 mV against 100).
+access.tcq_ns is taken from the CLK pin to the DOUT pins, each loaded with 10 fF and a dfxtp_1 D input. hold.dv4_mv is taken on the data lines at the SAE edge, after the mux has shared their charge with the bitlines, so it is never above the bitline differential. The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). A random read should keep at least 150 mV at SAE, and the smallest differential at SAE over the pattern is 169 mV, at ff. The held read costs 0.47 of a random read, above the 0.4 that the design aims for, and the burst ratio is 0.597 against 0.6, the thinnest of the met rows with line_overshoot at fs (99.1 mV against 100).
 
 | Figure | Limit | tt | ss | ff | sf | fs | Source | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -94,7 +94,7 @@ layout/slice.tcl draws the I/O slice in Magic (`make layout`). `signoff run sign
 | slice.area_um2 | | 2095 | | | | | extracted slice | |
 | slice_hold.dv4_mv (mV) | at least 120 | 194 | 198 | 190 | 220 | 188 | extracted slices and kit cells, schematic bitcells, delay chain, predecoder and word-line drivers | met on that mix; the row waits for the other cells' layouts (pending) |
 
-The extraction puts 22 to 27 fF of wire on each bitline and about 22 fF on each data line, against the 2.3 fF that the schematic slice estimates. The whole macro with four extracted slices (`make macro-slice`, outside CI) reads bits wrong in the cycle after a landing at every corner and in the hold burst at tt, ss and ff, and its right reads take up to 5.58 ns at ss and 5.01 ns at sf, so the rows in the tables above are met on the schematic slice only. The cause, three recorded attempts and the next one are in Wire loads of the drawn slice, under doc/notes, and the item stays in signoff/pending.
+The extraction puts 22 to 27 fF of wire on each bitline and about 22 fF on each data line, against the 2.3 fF that the schematic slice estimates. With four extracted slices, trim code 2 and every other cell from its schematic, the whole macro misreads in the cycle after any write or landing pulse, random accesses included, and at ss and sf in a read that lands parked words. It reads bits wrong in the hold burst at tt, ss and ff, and its access time misses 5 ns at ss and sf. `make macro-slice` runs the access and hold benches this way, outside CI. The access and hold rows in the tables above are therefore met on the schematic slice only. The cause, three recorded attempts and the next one are in Wire loads of the drawn slice, under doc/notes, and the item stays in signoff/pending.
 
 ## Ports
 
@@ -175,4 +175,4 @@ Run the tests, which is what CI runs (`.ci/run` calls it):
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its figure and reason. Average power is the one specification row that is measured and missed, at 453 uW against 250 on the schematic after three recorded attempts (doc/notes, Average power over the limit). The whole-macro rows are met on the schematic slice only: with the four extracted slices the macro misreads after a landing and in the hold burst, after three recorded attempts (doc/notes, Wire loads of the drawn slice), and the model bench cannot take its parameters through them. The slice's own hold row waits for layouts of the bitcell, delay chain, predecoder and word-line drivers, which are not drawn. The planted keeper fault with its cross-coupled gates on their own drains is listed as a miss, because the hold bench does not catch it.
+signoff/pending lists every row that is not met yet, with its figure and reason. Average power is the one specification row that is measured and missed, at 453 uW against 250 on the schematic after three recorded attempts (doc/notes, Average power over the limit). The whole-macro rows are met on the schematic slice only: with the four extracted slices the macro misreads in the cycle after any write or landing pulse, random accesses included, and at ss and sf in a read that lands parked words, reads wrong bits in the hold burst, and misses the 5 ns access time at ss and sf, after three recorded attempts (doc/notes, Wire loads of the drawn slice), and the model bench cannot take its parameters through them. The slice's own hold row waits for layouts of the bitcell, delay chain, predecoder and word-line drivers, which are not drawn. The planted keeper fault with its cross-coupled gates on their own drains is listed as a miss, because the hold bench does not catch it.

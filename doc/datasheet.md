@@ -114,12 +114,12 @@ Every figure below comes from `.ci/run` on a clean clone of the commit that brou
 
 | Figure | Limit | tt | ss | ff | sf | fs | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Read access, CLK to DOUT (ns) | at most 5 | 3.11 | 4.80 | 2.39 | 4.40 | 2.81 | schematic |
+| Read access, CLK to DOUT (ns) | at most 5 | 3.11 | 4.80 | 2.39 | 4.40 | 2.81 | schematic, missed on the drawn slice (see Layout) |
 | Read access on the model (ns) | | 3.11 | 4.75 | 2.35 | 4.31 | 2.77 | model |
 | Model error on the access time (%) | at most 15 | 0.2 | 1.1 | 1.5 | 2.1 | 1.3 | model against the schematic |
 | Bit errors in the random and burst pattern, 34 words | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | Smallest data-line differential at SAE over the pattern (mV) | | 296 | 243 | 169 | 223 | 244 | schematic |
-| Fourth word of a burst read, differential at SAE (mV) | at least 120 | 419 | 388 | 399 | 407 | 356 | schematic |
+| Fourth word of a burst read, differential at SAE (mV) | at least 120 | 419 | 388 | 399 | 407 | 356 | schematic, missed on the drawn slice (see Layout) |
 | Sense-amplifier offset, \|mean\| + 3 sigma, 50 samples (mV) | at most 40 | 29.1 | 26.2 | 31.8 | 26.9 | 30.6 | schematic |
 | Cells wrong after a four-word burst write | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | Word-line pulses in a four-word burst write | exactly 1 | 1 | 1 | 1 | 1 | 1 | schematic |
@@ -131,7 +131,7 @@ Every figure below comes from `.ci/run` on a clean clone of the commit that brou
 | Held pair's differential lost per ns (mV/ns, negative: it grows) | | -2.1 | -1.8 | -4.9 | -1.1 | -0.1 | schematic, model bench |
 | Share of a held pair's differential on the data lines | | 0.50 | 0.49 | 0.50 | 0.39 | 0.53 | schematic, model bench |
 
-The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). The differential at SAE is read on the data lines, which the pattern check counts as a bit error under 40 mV, as the model reads X.
+The corners are tt (1.80 V, 27 C), ss and sf (1.62 V, -40 C), and ff and fs (1.98 V, 125 C). Read access is taken from the CLK pin to the DOUT pins, each loaded with 10 fF and a dfxtp_1 D input. The differential at SAE is read on the data lines, which the pattern check counts as a bit error under 40 mV, as the model reads X.
 
 | Figure at tt, 1.8 V, 27 C | Limit | Value | Source |
 | --- | --- | --- | --- |
@@ -158,6 +158,6 @@ A DOUT hit takes no analog action, so its energy is that of the clock and the de
 
 ## Layout
 
-The I/O slice is drawn in Magic and passes DRC, LVS and a capacitance-only extraction. It is 13.39 um wide and 156.4 um tall (2095 um2), wider than the 10 um of four bitcells that the floor plan assumes. The array, decoder, timing block and controller are not drawn yet, so the macro has no GDS or LEF view, and the macro's figures above come from the schematic slice. With the drawn slice in place of the schematic one, the macro misreads in the cycle after a landing and its access time reaches 5.58 ns at ss (doc/notes, Wire loads of the drawn slice).
+The I/O slice is drawn in Magic and passes DRC, LVS and a capacitance-only extraction. It is 13.39 um wide and 156.4 um tall (2095 um2), wider than the 10 um of four bitcells that the floor plan assumes. The array, decoder, timing block and controller are not drawn yet, so the macro has no GDS or LEF view, and the macro's figures above come from the schematic slice. With the drawn slice in place of the schematic one, the macro misreads in the cycle after any write or landing pulse, random accesses included, and at ss and sf in a read that lands parked words. It also reads wrong bits on the fourth word of a burst read at tt, ss and ff, and its read access time misses 5 ns at ss and sf (doc/notes, Wire loads of the drawn slice).
 
 ![Slice layout](slice_layout.png)

@@ -134,7 +134,7 @@ The model bench (bench/model/model_bench.py, run by signoff at every corner) tak
 
 The I/O slice is drawn by layout/slice.tcl, a Magic script that paints every transistor of the slice's five cells in twenty rows, with gates alternately up and down, and joins each terminal to a metal2 track of its net in the channel beside its row. Nets whose tracks do not overlap share a track. A net's tracks are joined by a vertical column: the bitlines and data lines run on metal4, the bitlines 1.4 um apart, over metal3 columns kept free for their vias, and every other net runs on metal3 at a 0.7 um pitch. The sense amplifier's input pair is split into two 1.2/0.42 fingers a side in an ABBA row, with the tail device between the halves and DL and DLB in columns mirrored about the pair's centre. `make layout` builds build/layout/slice.gds, and layout/plot.py draws doc/slice_layout.png from it.
 
-The slice is 13.39 um wide and 156.4 um tall (2095 um2), so it is wider than the four-bitcell pitch of 10 um that the floor plan assumes. `signoff run signoff/slice.toml` passes DRC, LVS and the capacitance-only extraction. The extraction gives each bitline 22 to 27 fF of wire, DL 23.4 fF and DLB 21.0 fF, and the amplifier's latch nodes about 14 fF each, against the 2.3 fF per bitline and data line estimated in spice/slice.sp: every bitline passes the keepers' eight rows on its way to the mux. The slice's bench slice_hold runs one extracted slice with its 64 schematic bitcells, three more extracted slices as the load on the shared control lines, the timing block's and decoder's kit cells as Magic extracts them, and the schematics of the delay chain, predecoder and word-line drivers. The whole-macro rows are still signed off on the schematic slice with estimated wires, because with the drawn slice the macro misreads in the cycle after a landing and in the hold bench's burst, and misses access_time at ss and sf (Wire loads of the drawn slice, under doc/notes; `make macro-slice` runs those benches).
+The slice is 13.39 um wide and 156.4 um tall (2095 um2), so it is wider than the four-bitcell pitch of 10 um that the floor plan assumes. `signoff run signoff/slice.toml` passes DRC, LVS and the capacitance-only extraction. The extraction gives each bitline 22 to 27 fF of wire, DL 23.4 fF and DLB 21.0 fF, and the amplifier's latch nodes about 14 fF each, against the 2.3 fF per bitline and data line estimated in spice/slice.sp: every bitline passes the keepers' eight rows on its way to the mux. The slice's bench slice_hold runs one extracted slice with its 64 schematic bitcells, three more extracted slices as the load on the shared control lines, the timing block's and decoder's kit cells as Magic extracts them, and the schematics of the delay chain, predecoder and word-line drivers. The whole-macro rows are still signed off on the schematic slice with estimated wires, because with the drawn slice the macro misreads in the cycle after any write or landing pulse, random accesses included, and at ss and sf in a read that lands parked words. It also misreads in the hold bench's burst and misses access_time at ss and sf (Wire loads of the drawn slice, under doc/notes). `make macro-slice` runs the access and hold benches with the drawn slice.
 
 ![Slice layout](slice_layout.png)
 

@@ -4,11 +4,18 @@ The floor plan estimated 2.3 fF of wire on each bitline inside the I/O slice and
 
 ## Effect on the macro
 
-`make macro-slice` runs the access and hold benches of the whole macro with the four slices taken from the extraction and every other cell from its schematic. With the committed circuit:
+`make macro-slice` runs the access and hold benches of the whole macro with the four slices taken from the extraction, every other cell from its schematic and the kit cells from the kit's netlists. With the committed circuit:
 
 - The read in the cycle after a landing pulse reads bits 1 and 3 wrong at all five corners (access cycle 10). The landing swings one line of each half-selected pair to about 0.2 V, and the PCB window, 0.31 ns wide at ff, does not bring it back before the next word line opens: in the first drawing's run at sf it reached only about 1.0 V, so the next random read of those columns started from a pair 0.6 V apart the wrong way. At tt, ss and sf bit 3 of the read in cycle 5 comes out wrong as well, and DOUT takes its value only a cycle later.
-- The largest delay among the right reads, the figure that access.tcq_ns would print, is 3.58 ns at tt, 5.58 ns at ss, 2.76 ns at ff, 5.01 ns at sf and 3.16 ns at fs, against 3.15, 4.87, 2.36, 4.39 and 2.78 ns on the schematic slice, so ss and sf miss the 5 ns row. In the runs of attempt 3 below, at ss, the time from SAE to DOUT grew from 0.62 ns on the schematic slice to 1.15 ns on the drawn one: the latch regenerates into about three times the capacitance it was sized for (SAE to the latch's split, 0.19 against 0.36 ns), and the output NOR pulls Q up through two series PMOS into 5 fF more (0.19 against 0.42 ns).
+- The largest delay among the right reads of the access bench's sequence, the figure that access.tcq_ns would print, is 3.58 ns at tt, 5.58 ns at ss, 2.76 ns at ff, 5.01 ns at sf and 3.16 ns at fs, against 3.15, 4.87, 2.36, 4.39 and 2.78 ns on the schematic slice, so ss and sf miss the 5 ns row. In the runs of attempt 3 below, at ss, the time from SAE to DOUT grew from 0.62 ns on the schematic slice to 1.15 ns on the drawn one: the latch regenerates into about three times the capacitance it was sized for (SAE to the latch's split, 0.19 against 0.36 ns), and the output NOR pulls Q up through two series PMOS into 5 fF more (0.19 against 0.42 ns).
 - The hold bench's fourth word gives dv4_mv of -165 mV at tt, -64 mV at ss, -424 mV at ff, 155 mV at sf and 135 mV at fs: at tt, ss and ff one or two bits of the burst come out wrong. The burst's first read starts from the operating point, where the keepers leave one line of each pair low, as after a long idle, and at ff the PCB window is again 0.31 ns. Which pairs fail first was not traced further.
+
+Two more cases fail in whole-macro runs with the same four extracted slices, trim code 2, host buffers on the inputs and a host flop on each output. No committed bench runs them yet.
+
+- At tt, 1.8 V and 27 C, a random stream with BURST_EN low that alternates a write and a read, each to another row, reads wrong words. Every write pulse leaves the pairs of its row fully swung, as a landing does, and the precharge window does not restore them on the drawn wire. The same stream reads every word right on the schematic slice.
+- At ss and sf, the read of an unparked word of a parked row, the one pulse that lands the parked words and reads with no precharge, reads wrong. The schematic slice reads that line of the operations table right.
+
+The delays above take the kit cells from the kit's netlists. In a whole-macro run at ss with the kit cells also taken from their extracted layouts, as slice_hold runs them, every read, the right ones included, took longer than those figures, so the drawn macro misses 5 ns at ss by more than they show.
 
 The slice's own bench, slice_hold, gives 188 to 220 mV on the fourth word of a burst (at least 120), because its bitlines start precharged.
 
