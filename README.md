@@ -175,4 +175,4 @@ Run the tests, which is what CI runs (`.ci/run` calls it):
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its figure and reason. Average power is the one specification row that is measured and missed, at 453 uW against 250 on the schematic after three recorded attempts (doc/notes, Average power over the limit). The whole-macro rows are met on the schematic slice only: with the four extracted slices the macro misreads in the cycle after any write or landing pulse, random accesses included, and at ss and sf in a read that lands parked words, reads wrong bits in the hold burst, and misses the 5 ns access time at ss and sf, after three recorded attempts (doc/notes, Wire loads of the drawn slice), and the model bench cannot take its parameters through them. The slice's own hold row waits for layouts of the bitcell, delay chain, predecoder and word-line drivers, which are not drawn. The planted keeper fault with its cross-coupled gates on their own drains is listed as a miss, because the hold bench does not catch it.
+signoff/pending lists every row that is not met yet, with its figure and reason. Average power is the one specification row that is measured and missed, at 453 uW against 250 on the schematic after three recorded attempts (doc/notes, Average power over the limit). The whole-macro rows are met on the schematic slice only, because the macro with the four extracted slices misreads and misses the access time as described under Drawn slice, after three recorded attempts (doc/notes, Wire loads of the drawn slice), and the model bench cannot take its parameters through them. The slice's own hold row waits for layouts of the bitcell, delay chain, predecoder and word-line drivers, which are not drawn. The planted keeper fault with its cross-coupled gates on their own drains is listed as a miss, because the hold bench does not catch it.
